@@ -1,0 +1,41 @@
+* qbg_opamp: core loop amplifier
+.subckt qbg_opamp VDD VSS D1 D2 TAIL IB_OA PG PD PD_B
+
+* bias diode, fed about 0.5 uA from the core mirror
+XMB IB_OA IB_OA NBF VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XMBF NBF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u ; matches the footers below
+
+* tail, 1:1 from the diode
+XMT TAIL IB_OA NTF VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XMTF NTF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u ; short L, off in power-down
+
+* load mirror, long for matching (pair offset budget)
+XML1 D1 D1 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XML2 D2 D1 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+
+* second stage, 6x the load density so D2 sits where D1 does (no systematic offset)
+XM6A PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6B PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6C PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6D PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6E PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6F PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+
+* second-stage sink, 3x the tail
+XM7A PG IB_OA N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM7B PG IB_OA N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM7C PG IB_OA N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM7F N7F PD_B VSS VSS sg13_lv_nmos w=6u l=0.13u as=1.8e-12 ad=1.8e-12 ps=12.6u pd=12.6u ; short L, off in power-down
+
+* Miller compensation, set at slow_cold with the mirror gates on PG
+XCC D2 NCC cap_cmim w=60u l=60u
+XRZ NCC PG VSS rhigh w=1u l=30u
+
+* power-down: PG and D2 to VDD, so the mirror and the second stage are off
+XMPG PG PD_B VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XMD2 D2 PD_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6u pd=2.6u
+
+* wire loads
+XWD2 D2 VSS cparasitic c=20f
+XWPG PG VSS cparasitic c=40f
+.ends qbg_opamp

@@ -1,0 +1,77 @@
+"""Wake-up settling time"""
+
+import numpy as np
+
+from qbg import MeasurementError, finite_array
+
+BAND = 0.005
+WINDOW = 2e-6
+DWELL = 5e-6
+
+
+def crossings(time, value, level):
+    """Interpolated times where value crosses level, with +1 for a rising
+    crossing and -1 for a falling one."""
+    above = value >= level
+    found = []
+    for i in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (level - value[i]) / (value[i + 1] - value[i])
+        found.append((time[i] + fraction * (time[i + 1] - time[i]),
+                      1 if above[i + 1] else -1))
+    return found
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value from start to stop."""
+    inner = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inner], [stop]])
+    values = np.interp(points, time, value)
+    return np.trapezoid(values, points) / (stop - start)
+
+
+def settle_time(time, vref, pd):
+    """Time from the falling PD edge until VREF enters, and then stays
+    within, 0.5 % of its value before sleep."""
+    time, vref, pd = (finite_array(values, name) for values, name
+                      in ((time, "time"), (vref, "VREF"), (pd, "PD")))
+    if not time.size == vref.size == pd.size:
+        raise MeasurementError("time, VREF and PD differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+
+    # Find the sleep and wake edges
+    edges = crossings(time, pd, 0.5 * pd.max())
+    if [direction for _, direction in edges] != [1, -1]:
+        found = ", ".join(f"{'rise' if direction > 0 else 'fall'} at {when * 1e6:.3f} us"
+                          for when, direction in edges)
+        raise MeasurementError(f"PD must rise once and then fall once, found: {found or 'no edge'}")
+    (sleep, _), (wake, _) = edges
+
+    # Take the value before sleep
+    if sleep - WINDOW < time[0]:
+        raise MeasurementError(f"less than {WINDOW * 1e6:g} us of record before PD rises")
+    final = window_mean(time, vref, sleep - WINDOW, sleep)
+    if not 0.5 < final < 0.7:
+        raise MeasurementError(f"VREF before sleep is {final:.4f} V")
+
+    # Check that power-down holds VREF low
+    asleep = (time > sleep) & (time < wake)
+    if not np.any(vref[asleep] < 0.1):
+        raise MeasurementError("VREF never falls below 0.1 V while PD is high")
+
+    # Find the last entry into the band
+    tolerance = BAND * final
+    outside = np.flatnonzero((time > sleep) & (np.abs(vref - final) > tolerance))
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasurementError("VREF is outside the band at the end of the record")
+    edge = final + np.copysign(tolerance, vref[last] - final)
+    fraction = (edge - vref[last]) / (vref[last + 1] - vref[last])
+    entry = time[last] + fraction * (time[last + 1] - time[last])
+    if entry < wake:
+        raise MeasurementError("VREF is back in the band before PD falls")
+    if time[-1] - entry < DWELL:
+        raise MeasurementError(
+            f"VREF has been in the band for only {(time[-1] - entry) * 1e6:.2f} us")
+
+    return entry - wake

@@ -1,0 +1,80 @@
+"""Command-line tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from qbg.post import main
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def figures(output):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines())}
+
+
+def test_wakeup(wrdata, capsys):
+    time = np.arange(0, 60e-6, 10e-9)
+    pd = np.where((time >= 10e-6) & (time < 20e-6), 1.2, 0.0)
+    vref = np.where(time < 10.5e-6, 0.6, 0.0)
+    vref = np.where(time >= 20e-6, 0.6 * (1 - np.exp(-(time - 20e-6) / 2e-6)), vref)
+    path = wrdata({"time": time, "v(vref)": vref, "v(pd)": pd})
+    assert main(["wakeup", str(path)]) == 0
+    assert figures(capsys.readouterr().out)["t_settle_us"] == pytest.approx(
+        2 * np.log(200), rel=2e-3)
+
+
+def test_line(wrdata, capsys):
+    vdd = np.linspace(1.32, 1.08, 25)
+    path = wrdata({"v-sweep": vdd, "v(vref)": 0.6 + 3e-3 * vdd})
+    assert main(["line", str(path)]) == 0
+    assert figures(capsys.readouterr().out) == {"line_mv_per_v": pytest.approx(3, rel=1e-5)}
+
+
+def test_trim(wrdata, capsys):
+    codes = np.arange(16)[::-1]
+    path = wrdata({"code": codes, "v(vref)": 0.6 / 167 * (175 - codes)})
+    assert main(["trim", str(path)]) == 0
+    assert figures(capsys.readouterr().out) == {"step_pct": pytest.approx(0.5988, abs=1e-4),
+                                                "cover_pct": pytest.approx(4.6875, abs=1e-4)}
+
+
+def test_loop(wrdata, capsys):
+    freq = np.logspace(0, 9, 181)
+    gain = 500 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / 1e6))
+    vx1 = gain / (1 + gain)
+    zero = np.zeros_like(freq)
+    path = wrdata({"frequency": freq, "vx1_re": vx1.real, "vx1_im": vx1.imag,
+                   **{name: zero for name in ("ix1_re", "ix1_im", "vx2_re", "vx2_im",
+                                              "ix2_re", "ix2_im")}})
+    assert main(["loop", str(path)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result == {"pm_deg": pytest.approx(65.66, abs=0.1),
+                      "crossover_khz": pytest.approx(455.0, rel=5e-3)}
+
+
+@pytest.mark.parametrize("arguments", [
+    ["wakeup", "absent.txt"],
+    ["trim"],
+    ["noise", "data.txt"],
+    ["line", "data.txt"],
+])
+def test_error_line(tmp_path, monkeypatch, capsys, arguments):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "data.txt").write_text(" v-sweep v(vref)\n 1.08 0.6\n 1.2 text\n")
+    assert main(arguments) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("error: ") and output.err.count("\n") == 1
+
+
+def test_module_entry(tmp_path):
+    (tmp_path / "trim.txt").write_text(" code v(vref)\n 0 0.6\n 1 0.6\n")
+    result = subprocess.run([sys.executable, "-m", "qbg.post", "trim", str(tmp_path / "trim.txt")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=30)
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr.startswith("error: trim: ")
