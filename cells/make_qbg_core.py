@@ -34,7 +34,7 @@ def devices(prefix, count, card):
 
 def netlist():
     taps = {R3_TOP - code: f"T{code}" for code in range(R3_TAPS)}
-    ports = "VDD VSS PD PG A B E D1 D2 TAIL IB_OA IB_BUF " + " ".join(f"T{code}" for code in range(R3_TAPS))
+    ports = "VDD VSS PD PG A B E D1 D2 TAIL IB_BUF " + " ".join(f"T{code}" for code in range(R3_TAPS))
     out = [
         "* qbg_core: Banba core with injection branch",
         "* Typed out by cells/make_qbg_core.py, which holds the sizes and their reasons; edit the script.",
@@ -49,8 +49,7 @@ def netlist():
         *devices("M3", P, f"F PG VDDM VDD sg13_lv_pmos {MIRROR}"),
         *devices("M4", 1, f"T0 PG VDDM VDD sg13_lv_pmos {MIRROR}"),
         "",
-        "* bias outputs, half a unit each for the op-amp and the buffer",
-        f"XM5 IB_OA PG VDDM VDD sg13_lv_pmos {BIAS}",
+        "* buffer bias, half a unit",
         f"XM6 IB_BUF PG VDDM VDD sg13_lv_pmos {BIAS}",
         "",
         "* Q1 diode branch, one Nx=1 instance per unit area; selft=0 as 40 nA makes no self-heating",
@@ -77,8 +76,9 @@ def netlist():
         f"XMNA D1 A TAIL VSS sg13_lv_nmos {PAIR}",
         f"XMNB D2 B TAIL VSS sg13_lv_nmos {PAIR}",
         "",
-        "* node A capacitor, evens the node time constants so the path through A gives no early zero",
-        "XCA A VSS cap_cmim w=20u l=20u",
+        "* node A capacitor, 15 pF: with the junctions off, R2A C_A must exceed R2B C_B so that",
+        "* the positive path through A never wins (else the loop oscillates while it starts)",
+        "XCA A VSS cap_cmim w=100u l=100u",
         "",
         "* wire loads",
         "XWPG PG VSS cparasitic c=60f",

@@ -1,6 +1,6 @@
 * qbg_core: Banba core with injection branch
 * Typed out by cells/make_qbg_core.py, which holds the sizes and their reasons; edit the script.
-.subckt qbg_core VDD VSS PD PG A B E D1 D2 TAIL IB_OA IB_BUF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
+.subckt qbg_core VDD VSS PD PG A B E D1 D2 TAIL IB_BUF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 
 * header, L = 1 um because a short PMOS leaks 4 nA/um at fast_hot and a 1 um one 0.15 nA/um
 XMH VDDM PD VDD VDD sg13_lv_pmos w=10u l=1u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
@@ -14,8 +14,7 @@ XM3_1 F PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6
 XM3_2 F PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 XM4_1 T0 PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 
-* bias outputs, half a unit each for the op-amp and the buffer
-XM5 IB_OA PG VDDM VDD sg13_lv_pmos w=2u l=25u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+* buffer bias, half a unit
 XM6 IB_BUF PG VDDM VDD sg13_lv_pmos w=2u l=25u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 
 * Q1 diode branch, one Nx=1 instance per unit area; selft=0 as 40 nA makes no self-heating
@@ -936,8 +935,9 @@ XR3_175 R3_1 VSS VSS rhigh w=3u l=8u
 XMNA D1 A TAIL VSS sg13_lv_nmos w=20u l=8u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
 XMNB D2 B TAIL VSS sg13_lv_nmos w=20u l=8u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
 
-* node A capacitor, evens the node time constants so the path through A gives no early zero
-XCA A VSS cap_cmim w=20u l=20u
+* node A capacitor, 15 pF: with the junctions off, R2A C_A must exceed R2B C_B so that
+* the positive path through A never wins (else the loop oscillates while it starts)
+XCA A VSS cap_cmim w=100u l=100u
 
 * wire loads
 XWPG PG VSS cparasitic c=60f

@@ -1,12 +1,16 @@
 * qbg_opamp: core loop amplifier
-.subckt qbg_opamp VDD VSS D1 D2 TAIL IB_OA PG PD PD_B
+.subckt qbg_opamp VDD VSS D1 D2 TAIL PG PD PD_B
 
-* bias diode, fed about 0.5 uA from the core mirror
-XMB IB_OA IB_OA NBF VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+* bias, from its own source rather than the core mirror
+* A mirror-fed bias closes a positive loop from PG through the sink back to PG (23 deg
+* of margin), and it collapses with the core current so that PG can no longer be pulled
+* down. The source gives 0.4 to 0.8 uA over the corners and is off in power-down.
+XMBS NBIAS PD VDD VDD sg13_lv_pmos w=0.8u l=40u as=0.24e-12 ad=0.24e-12 ps=2.2u pd=2.2u
+XMB NBIAS NBIAS NBF VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XMBF NBF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u ; matches the footers below
 
 * tail, 1:1 from the diode
-XMT TAIL IB_OA NTF VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XMT TAIL NBIAS NTF VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XMTF NTF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u ; short L, off in power-down
 
 * load mirror, long for matching (pair offset budget)
@@ -22,13 +26,13 @@ XM6E PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 XM6F PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 
 * second-stage sink, 3x the tail
-XM7A PG IB_OA N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
-XM7B PG IB_OA N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
-XM7C PG IB_OA N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM7A PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM7B PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM7C PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XM7F N7F PD_B VSS VSS sg13_lv_nmos w=6u l=0.13u as=1.8e-12 ad=1.8e-12 ps=12.6u pd=12.6u ; short L, off in power-down
 
-* Miller compensation, set at slow_cold with the mirror gates on PG
-XCC D2 NCC cap_cmim w=60u l=60u
+* Miller compensation, 8 pF for a 110 kHz crossover with the mirror gates on PG
+XCC D2 NCC cap_cmim w=73u l=73u
 XRZ NCC PG VSS rhigh w=1u l=30u
 
 * power-down: PG and D2 to VDD, so the mirror and the second stage are off

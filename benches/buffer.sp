@@ -1,0 +1,79 @@
+* buffer: phase margin of the VREF buffer, cut between VREF and FB
+.include cells/qbg_pdctl.spice
+.include cells/qbg_core.spice
+.include cells/qbg_opamp.spice
+.include cells/qbg_startup.spice
+.include cells/qbg_trim.spice
+.include cells/qbg_buffer.spice
+.include cells/quasibandgap.spice
+.include benches/load.spice
+.include benches/nodeset.spice
+
+* macro wiring with the buffer's FB input brought out apart from VREF
+.subckt quasibandgap_fb_cut VDD VSS PD TRIM3 TRIM2 TRIM1 TRIM0 VREF FB
+XPDCTL VDD VSS PD PD_B PD_BUF qbg_pdctl
+XCORE VDD VSS PD_BUF PG A B E D1 D2 TAIL IB_BUF
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 qbg_core
+XOPAMP VDD VSS D1 D2 TAIL PG PD_BUF PD_B qbg_opamp
+XSTART VDD VSS A PG PD_BUF PD_B qbg_startup
+XTRIM VDD VSS TRIM3 TRIM2 TRIM1 TRIM0
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCORE qbg_trim
+XBUF VDD VSS VCORE FB VREF IB_BUF PD_BUF PD_B qbg_buffer
+.ends quasibandgap_fb_cut
+
+* supply through 10 Ohm
+Vsup sup 0 {vdd}
+Rsup sup vdd 10
+
+* pins through 1 kOhm, PD low, code 1000
+Vhigh high 0 {vdd}
+Rpd pd 0 1k
+Rt3 high t3 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+
+XDUT vdd 0 pd t3 t2 t1 t0 vref fb quasibandgap_fb_cut
+XLOAD vref 0 vref_load
+
+* Give FB the guess of VREF, so that Newton starts both sides of the cut in place.
+.nodeset v(fb)={0.598*guess_typ + 0.593*guess_cold + 0.606*guess_hot}
+
+* Tian probes, injecting into the loaded output
+Vprobe vref fb dc 0 ac 1
+Iprobe 0 vref dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(xdut.a) v(xdut.b) v(xdut.e) i(vprobe)
+
+* check the operating point
+op
+let unbalance = abs(v(xdut.a) - v(xdut.b))
+if v(vref) > 0.5 & v(vref) < 0.7 & unbalance < 0.01 & v(xdut.e) > 0.03
+  print v(vref)
+
+  * voltage injection, then current injection
+  ac dec 20 1 1g
+  set run1 = $curplot
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 1 1g
+
+  * write both runs for the loop gain
+  let vx1_re = real({$run1}.v(vref))
+  let vx1_im = imag({$run1}.v(vref))
+  let ix1_re = real({$run1}.i(vprobe))
+  let ix1_im = imag({$run1}.i(vprobe))
+  let vx2_re = real(v(vref))
+  let vx2_im = imag(v(vref))
+  let ix2_re = real(i(vprobe))
+  let ix2_im = imag(i(vprobe))
+  wrdata buffer.dat vx1_re vx1_im ix1_re ix1_im vx2_re vx2_im ix2_re ix2_im
+else
+  echo "no figure: the core is not in its operating state"
+  print v(vref) v(xdut.a) v(xdut.b) v(xdut.e)
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan of quasibandgap was reviewed before design work by reviewers who had only the specification, its limits and the plan. They worked concrete cases through it by hand against the kit's npn13G2, rhigh and MOS data, and reported only faults they could show. The plan was fixed before the first circuit. A second reading of the plan added two cases (DR8 and DR9). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - Typical, 27 C. The plan took VBE1 = 0.67 V, but the kit's npn13G2 gives about 0.59 V at the planned current, so VREF came out near 0.563 V, beyond the top trim code, with a box TC near 125 ppm/C.
+     - Design point restated from the kit's law (VBE1 0.69, 0.58 and 0.48 V at -40, 27 and 85 C), R2/R1 = 300/17 units, R3 tap 167 units at code 1000.
+     - rows vref_typical, vref_corners, tc
+   * - DR2
+     - serious
+     - Core loop at slow_cold with a weak-inversion mirror: the second-stage pole sat at the crossover, and the path through node A adds a right-half-plane zero, for 24 to 33 deg of margin.
+     - Strong-inversion mirror (4/25 um units), compensation checked at slow_cold with the real PG load, node-A capacitor that keeps the node-A time constant above node B's.
+     - row loop_phase_margin at every corner
+   * - DR3
+     - serious
+     - Start-up at slow_cold with a 2 mV adverse offset: a release at 30 % of I_M leaves the core in the dead zone, held there by the op-amp near VREF = 0.18 V. Rows without mismatch would not see it.
+     - The start-up senses copies of the Q1 junction current (eight npn13G2 on node A) and keeps pulling PG down until they outrun a 25 to 35 nA pull-up.
+     - rows startup and wakeup, project row wakeup_mismatch (30 samples at typical and slow_cold)
+   * - DR4
+     - serious
+     - Power-down at fast_hot: long-L NMOS devices have the lowest threshold in this kit, so a long sink with VDD across it leaks of order 100 nA.
+     - Minimum-L NMOS footers and pull-downs, 1 um PMOS headers (a minimum-L PMOS leaks 4 nA/um at fast_hot), every path that holds VDD in power-down switched.
+     - row powerdown_current at fast_hot
+   * - DR5
+     - serious
+     - VREF spread at typical: weak-inversion mirror units of 60 um2, an offset gain of 3.8, and missing terms gave 4.25 % at 3 sigma.
+     - Mirror at gm/Id near 6 /V with 100 um2 units, Q1 of 32 instances, input pair of 160 um2 each, resistor units of 24 um2 whose ratios average over many units.
+     - row vref_spread (30 samples); 300 samples by ``make spread300``
+   * - DR6
+     - moderate
+     - Trim at an untrimmed error of -4.5 % with 0.58 % steps left 0.35 % after the top code, more than half a step. The plan's additive arithmetic was wrong.
+     - Multiplicative coverage, R3 built from identical units so that each step is a count ratio at every corner.
+     - rows trim_step, trim_cover
+   * - DR7
+     - moderate
+     - Typical over -40 to 85 C: M4's drain sits at 0.6 V while M2's moves from 0.69 to 0.48 V. With an Early voltage of 20 V this moves VREF by 6 mV, more than the whole box at 50 ppm/C.
+     - Mirror L of 25 um, which gives an Early voltage of 80 to 120 V over the corners (scratch gds runs of one unit).
+     - row tc at every corner
+   * - DR8
+     - serious
+     - The wake-up row timed settling to VREF's own final value. A core that stays off after PD falls reads 0 V and counts as settled at once, and one stuck at half current passes too.
+     - The wakeup bench runs, sleeps and wakes. The value before sleep is the final value, VREF must fall below 0.1 V in sleep, and the run fails unless VREF returns to within 0.5 % of the value before sleep.
+     - row wakeup, project row wakeup_mismatch, tests of ``qbg.wakeup``
+   * - DR9
+     - moderate
+     - The coverage formula measured the error from V_mid, half a step below the untrimmed code 1000. A die at -4.4 % at code 1000 is left 0.42 % low by the top code, more than half a step, while the formula reported 4.57 % coverage.
+     - The tap order is reversed so that code 1000 selects 167 of 175 units, and the coverage formula uses V(1000) in both ratios (4.86 % low, 4.69 % high with the same string).
+     - rows trim_step, trim_cover, tests of ``qbg.trim``

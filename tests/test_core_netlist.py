@@ -1,0 +1,39 @@
+"""Core netlist against its writer"""
+import importlib.util
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def load_writer():
+    spec = importlib.util.spec_from_file_location("make_qbg_core", ROOT / "cells" / "make_qbg_core.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_committed_core_is_the_writer_output():
+    assert (ROOT / "cells" / "qbg_core.spice").read_text() == load_writer().netlist()
+
+
+def units_below(lines, node):
+    """Walk the R3 string from a node down to VSS, counting units."""
+    below = {line.split()[1]: line.split()[2] for line in lines}
+    count = 0
+    while node != "VSS":
+        node, count = below[node], count + 1
+    return count
+
+
+def test_taps_sit_175_minus_code_units_up():
+    lines = [line for line in load_writer().netlist().splitlines() if line.startswith("XR3_")]
+    assert len(lines) == 175
+    assert [units_below(lines, f"T{code}") for code in (0, 8, 15)] == [175, 167, 160]
+
+
+def test_ratio_branches():
+    text = load_writer().netlist()
+    count = lambda prefix: sum(line.startswith(prefix) for line in text.splitlines())
+    assert (count("XR2B_"), count("XR2A_"), count("XR2F_"), count("XR1_")) == (300, 100, 150, 17)
+    assert (count("XM1_"), count("XM2_"), count("XM3_"), count("XM4_")) == (3, 1, 2, 1)
+    assert (count("XQ1_"), count("XQ2_"), count("XQ3_")) == (32, 64, 64)
