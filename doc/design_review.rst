@@ -15,7 +15,7 @@ The plan of quasibandgap was reviewed before design work by reviewers who had on
    * - DR1
      - serious
      - Typical, 27 C. The plan took VBE1 = 0.67 V, but the kit's npn13G2 gives about 0.59 V at the planned current, so VREF came out near 0.563 V, beyond the top trim code, with a box TC near 125 ppm/C.
-     - Design point restated from the kit's law (VBE1 0.69, 0.58 and 0.48 V at -40, 27 and 85 C), R2/R1 = 300/17 units, R3 tap 167 units at code 1000.
+     - Design point restated from the kit's law (VBE1 0.69, 0.58 and 0.48 V at -40, 27 and 85 C), R2/R1 = 288/18 units and R3 tap 168 units at code 1000, both set on the TC bench at typical.
      - rows vref_typical, vref_corners, tc
    * - DR2
      - serious
@@ -55,5 +55,5 @@ The plan of quasibandgap was reviewed before design work by reviewers who had on
    * - DR9
      - moderate
      - The coverage formula measured the error from V_mid, half a step below the untrimmed code 1000. A die at -4.4 % at code 1000 is left 0.42 % low by the top code, more than half a step, while the formula reported 4.57 % coverage.
-     - The tap order is reversed so that code 1000 selects 167 of 175 units, and the coverage formula uses V(1000) in both ratios (4.86 % low, 4.69 % high with the same string).
+     - The tap order is reversed so that code 1000 selects 168 of 176 units, and the coverage formula uses V(1000) in both ratios. From the unit counts, the string covers 4.83 % low and 4.66 % high, with a step of 0.595 %.
      - rows trim_step, trim_cover, tests of ``qbg.trim``

@@ -25,15 +25,15 @@ def units_below(lines, node):
     return count
 
 
-def test_taps_sit_175_minus_code_units_up():
+def test_taps_sit_176_minus_code_units_up():
     lines = [line for line in load_writer().netlist().splitlines() if line.startswith("XR3_")]
-    assert len(lines) == 175
-    assert [units_below(lines, f"T{code}") for code in (0, 8, 15)] == [175, 167, 160]
+    assert len(lines) == 176
+    assert [units_below(lines, f"T{code}") for code in (0, 8, 15)] == [176, 168, 161]
 
 
 def test_ratio_branches():
     text = load_writer().netlist()
     count = lambda prefix: sum(line.startswith(prefix) for line in text.splitlines())
-    assert (count("XR2B_"), count("XR2A_"), count("XR2F_"), count("XR1_")) == (300, 100, 150, 17)
+    assert (count("XR2B_"), count("XR2A_"), count("XR2F_"), count("XR1_")) == (288, 96, 144, 18)
     assert (count("XM1_"), count("XM2_"), count("XM3_"), count("XM4_")) == (3, 1, 2, 1)
     assert (count("XQ1_"), count("XQ2_"), count("XQ3_")) == (32, 64, 64)

@@ -15,7 +15,7 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
    |   M2 (1) -> B : Q2 (64 x Nx=4) -> E || R2B         |      qbg_trim        qbg_buffer
    |   M3 (2) -> F : Q3 (64 x Nx=8) -> E || R2F         |  T0..T15 -> VCORE --> (+)   OUT --+--> VREF
    |   E : R1                                           |   TRIM[3:0]           (-) <-----+
-   |   M4 (1) -> R3 string, 175 units, taps T0..T15     |
+   |   M4 (1) -> R3 string, 176 units, taps T0..T15     |
    |   input pair on A and B -> D1, D2, TAIL            |
    +----------------------------------------------------+
         ^ PG                 | D1 D2 TAIL

@@ -16,7 +16,21 @@ The Miller capacitor of 5.4 pF also put the crossover too close to the node-B po
 ## Fix
 
 - Node A capacitor raised to 15 pF (cap_cmim 100 x 100 um).
-- An always-on floor of 0.2 to 0.3 uA (a 0.3/40 um PMOS, off in power-down) added to the op-amp bias diode, so the sink stays alive at any core current.
-- Miller capacitor raised to 15 pF (cap_cmim 100 x 100 um).
+- The op-amp takes its bias from its own source (a 0.8/40 um PMOS, 0.4 to 0.8 uA over the corners, off in power-down) instead of a core mirror output. A mirror-fed bias also closed a positive loop from PG through the sink back to PG, which cost about 30 deg of margin.
+- With the margin regained, the Miller capacitor is 8 pF (cap_cmim 73 x 73 um), for a crossover of 110 to 145 kHz.
 
-With these, the power-up transient settles within 35 us at all three corners, and the loop gain at the operating point shows 63 deg at typical and 74 deg at slow_cold (scratch Tian runs with the same cells). The loop bench gives the signed-off figures.
+The power-up and wake-up transients now settle at all three corners. The loop bench gives 66 deg at typical and at slow_cold (schematic netlist).
+
+## Attempts on the way
+
+| Attempt | Wake-up at typical | Note |
+|---|---|---|
+| node A 15 pF, floor of 0.2 uA on a mirror-fed op-amp bias, Cc 15 pF | 21.3 us | first version that settled |
+| kick device 0.3/0.5 um instead of 1/0.13 um | longer ringing | the start-up fired again on each dip |
+| pull-up of four 0.15/100 um devices | 35.4 us | re-kicks slower but still present |
+| node A 8 pF | 22.1 us | |
+| Cc 12 pF, Cc 10 pF, floor doubled | 18.5, 17.2, 15.2 us | |
+| no mirror-fed bias, 0.8/40 um source, Cc 15 pF | 18.9 us | margin 79 deg, crossover 61 kHz |
+| the same with Cc 8 pF (kept) | 10.9 us | 7.6 us at slow_cold, 12.3 us at fast_hot |
+
+These runs used the wakeup bench's deck at each corner with the schematic netlist, with the cell changed in a scratch copy.

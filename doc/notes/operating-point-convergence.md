@@ -11,7 +11,7 @@ The core has more than one DC solution, and the r3_cmc model of the 742 rhigh un
 ## Fix
 
 - benches/nodeset.spice gives guesses for every main net, one node a card, picked for the corner by its supply (1.08, 1.2 or 1.32 V).
-- The configuration sets `optran 1 0 1 50n 100u 0`: Newton, then source stepping, then a transient operating point, with gmin stepping skipped.
+- The configuration sets `optran 1 0 1 50n 100u 50u`: Newton, then source stepping, then a transient operating point whose supplies ramp up over 50 us, so that the start-up acts as at power-up. gmin stepping is skipped. Without the ramp the transient operating point failed at fast_hot with a timestep too small.
 - Every bench that takes a figure from an operating point checks that the core is in its operating state (VREF between 0.5 and 0.7 V, A within 10 mV of B, E above 30 mV) and prints no figure otherwise.
 
 Each operating point now takes 1 to 15 s, and the dc bench at typical takes 5 s.
