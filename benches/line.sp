@@ -1,4 +1,4 @@
-* line: VREF over the supply range
+* line: VREF over the supply range, 1.08 to 1.32 V in nine steps of 30 mV
 .include cells/qbg_pdctl.spice
 .include cells/qbg_core.spice
 .include cells/qbg_opamp.spice
@@ -7,10 +7,14 @@
 .include cells/qbg_buffer.spice
 .include cells/quasibandgap.spice
 .include benches/load.spice
-.include benches/nodeset.spice
 
-* supply through 10 Ohm
-Vsup sup 0 {vdd}
+* A transient rather than a DC sweep: at fast_hot no operating point of this macro
+* converges by Newton iteration, and the transient fallback leaves it unsettled.
+* Power-up to 1.08 V by 20 us, held to 140 us, then one step of 30 mV with a 1 us
+* edge every 40 us, through 10 Ohm.
+Vsup sup 0 pwl(0 0 20u 1.08 140u 1.08 141u 1.11 180u 1.11 181u 1.14 220u 1.14
++ 221u 1.17 260u 1.17 261u 1.20 300u 1.20 301u 1.23 340u 1.23 341u 1.26 380u 1.26
++ 381u 1.29 420u 1.29 421u 1.32 460u 1.32)
 Rsup sup vdd 10
 
 * pins through 1 kOhm, PD low, code 1000 with TRIM3 tied to the supply
@@ -23,46 +27,45 @@ Rt0 t0 0 1k
 XDUT vdd 0 pd t3 t2 t1 t0 vref quasibandgap
 XLOAD vref 0 vref_load
 
-.save vref xdut.a xdut.b xdut.e
-
 .control
-set wr_singlescale
-set wr_vecnames
+save v(vref) v(xdut.a) v(xdut.b) v(xdut.e)
+tran 0.2u 460u uic
 
-* The operating point only converges at the corner's own supply, and it can sit in
-* a false state about 0.13 mV from the real one. So the first sweep runs from there
-* to the far end, and the measured sweep starts from that last solution and
-* covers the range in continuation.
-let supply = @vsup[dc]
-if supply > 1.3
-  dc vsup $&supply 1.08 -0.01
-  dc vsup 1.08 1.32 0.01
-else
-  dc vsup $&supply 1.32 0.01
-  dc vsup 1.32 1.08 -0.01
-end
-
-* check the ends of the sweep
+* sample the last 5 us of each level
+let levels = vector(9)
+let volts = vector(9)
 let dead = 0
-let ends = vector(2)
-let ends[1] = length(v(vref)) - 1
-foreach index 0 1
-  let at = ends[$index]
-  let volt = v(vref)[at]
-  let unbalance = abs(v(xdut.a)[at] - v(xdut.b)[at])
-  if volt > 0.5 & volt < 0.7 & unbalance < 0.01 & v(xdut.e)[at] > 0.03
-    echo "sweep point $&at: VREF $&volt V"
+let k = 0
+while k < 9
+  let stop = 140e-6 + k * 40e-6
+  let start = stop - 5e-6
+  meas tran volt avg v(vref) from=$&start to=$&stop
+  meas tran node_a avg v(xdut.a) from=$&start to=$&stop
+  meas tran node_b avg v(xdut.b) from=$&start to=$&stop
+  meas tran node_e avg v(xdut.e) from=$&start to=$&stop
+  let level = 1.08 + 0.03 * k
+  if volt > 0.5 & volt < 0.7 & abs(node_a - node_b) < 0.01 & node_e > 0.03
+    echo "supply $&level V: VREF $&volt V"
   else
-    echo "sweep point $&at: the core is not in its operating state"
+    echo "supply $&level V: the core is not in its operating state"
     let dead = dead + 1
   end
+  let levels[k] = level
+  let volts[k] = volt
+  let k = k + 1
 end
 
-* write the sweep only when both ends are alive
+* write the table only when every level is in the operating state
 if dead = 0
+  setplot new
+  let supply = tran1.levels
+  let vref = tran1.volts
+  setscale supply
+  set wr_singlescale
+  set wr_vecnames
   wrdata line.txt v(vref)
 else
-  echo "no figure: the sweep leaves the operating state"
+  echo "no figure: the supply range leaves the operating state"
 end
 .endc
 .end

@@ -7,14 +7,18 @@
 .include cells/qbg_buffer.spice
 .include cells/quasibandgap.spice
 .include benches/load.spice
-.include benches/nodeset.spice
 
-* supply through 10 Ohm, 1 V of ripple
-Vsup sup 0 dc {vdd} ac 1
-Rsup sup vdd 10
+* A transient rather than an AC analysis: at fast_hot no operating point of this macro
+* converges by Newton iteration, and an AC analysis after ngspice's transient operating
+* point linearises the circuit wrongly (42.4 dB by Newton against 14.8 to 21.6 dB after
+* the transient operating point, typical). Power-up by 20 us through 10 Ohm, then
+* 20 mV of ripple at 1 kHz from 200 us, over one whole period.
+Vsup sup 0 pwl(0 0 20u {vdd})
+Vrip rip sup sin(0 20m 1k 200u)
+Rsup rip vdd 10
 
 * pins through 1 kOhm, PD low, code 1000
-Vhigh high 0 {vdd}
+Vhigh high 0 pwl(0 0 20u {vdd})
 Rpd pd 0 1k
 Rt3 high t3 1k
 Rt2 t2 0 1k
@@ -25,21 +29,38 @@ XDUT vdd 0 pd t3 t2 t1 t0 vref quasibandgap
 XLOAD vref 0 vref_load
 
 .control
-save v(vref) v(xdut.a) v(xdut.b) v(xdut.e)
+save v(vref) v(vdd) v(xdut.a) v(xdut.b) v(xdut.e)
+tran 0.5u 1.2m 0 2u uic
 
-* check the operating point
-op
-let unbalance = abs(v(xdut.a) - v(xdut.b))
-if v(vref) > 0.5 & v(vref) < 0.7 & unbalance < 0.01 & v(xdut.e) > 0.03
-  print v(vref)
+* operating state just before the ripple starts
+meas tran volt avg v(vref) from=150u to=200u
+meas tran node_a avg v(xdut.a) from=150u to=200u
+meas tran node_b avg v(xdut.b) from=150u to=200u
+meas tran node_e avg v(xdut.e) from=150u to=200u
+if volt > 0.5 & volt < 0.7 & abs(node_a - node_b) < 0.01 & node_e > 0.03
+  echo "VREF before the ripple: $&volt V"
 
-  * ripple at 1 kHz alone
-  ac lin 1 1k 1k
-  let psrr_db = -db(v(vref))
+  * 1 kHz amplitude of VREF and of the supply pin, from the products of their
+  * deviations from the mean with sine and cosine, averaged over the period
+  meas tran ref_mean avg v(vref) from=200u to=1.2m
+  meas tran sup_mean avg v(vdd) from=200u to=1.2m
+  let phase = 2 * pi * 1e3 * (time - 200e-6)
+  let ref_sin = (v(vref) - ref_mean) * sin(phase)
+  let ref_cos = (v(vref) - ref_mean) * cos(phase)
+  let sup_sin = (v(vdd) - sup_mean) * sin(phase)
+  let sup_cos = (v(vdd) - sup_mean) * cos(phase)
+  meas tran rs avg ref_sin from=200u to=1.2m
+  meas tran rc avg ref_cos from=200u to=1.2m
+  meas tran ss avg sup_sin from=200u to=1.2m
+  meas tran sc avg sup_cos from=200u to=1.2m
+  let ripple_ref = 2 * sqrt(rs^2 + rc^2)
+  let ripple_sup = 2 * sqrt(ss^2 + sc^2)
+  print ripple_ref ripple_sup
+  let psrr_db = 20 * log10(ripple_sup / ripple_ref)
   print psrr_db
 else
   echo "no figure: the core is not in its operating state"
-  print v(vref) v(xdut.a) v(xdut.b) v(xdut.e)
+  print volt node_a node_b node_e
 end
 .endc
 .end

@@ -99,3 +99,24 @@ def phase_margin(freq, gain):
     if not margins:
         raise MeasurementError(f"loop gain never falls to 1 below {freq[-1]:g} Hz")
     return min(margins)
+
+
+FALLBACK = "Transient op started"
+
+
+def check_converged_log(path):
+    """Refuse an ngspice log where an operating point came from the transient fallback.
+
+    An AC analysis after ngspice's transient operating point does not linearise the
+    circuit at a converged point: the PSRR at typical read 14.8 to 21.6 dB after it,
+    against 42.4 dB after Newton iteration and 42.4 dB from a transient with ripple.
+    """
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the ngspice log {path}: {error.strerror}") from None
+    if "Circuit:" not in text:
+        raise MeasurementError(f"{path} is not an ngspice log")
+    if FALLBACK in text:
+        raise MeasurementError("an operating point came from ngspice's transient fallback, "
+                               "so the AC analysis is not a linearisation at a converged point")

@@ -4,7 +4,8 @@ import sys
 
 from qbg import MeasurementError
 from qbg.drift import line_mv_per_v
-from qbg.loop import phase_margin, read_loop_gain
+from qbg.step import step_figures
+from qbg.loop import check_converged_log, phase_margin, read_loop_gain
 from qbg.trim import trim_figures
 from qbg.wakeup import settle_time
 from qbg.wrdata import read_columns
@@ -16,7 +17,7 @@ def wakeup(path):
 
 
 def line(path):
-    vdd, vref = read_columns(path, ("v-sweep", "v(vref)"))
+    vdd, vref = read_columns(path, ("supply", "v(vref)"))
     return {"line_mv_per_v": line_mv_per_v(vdd, vref)}
 
 
@@ -25,22 +26,35 @@ def trim(path):
     return {"step_pct": step, "cover_pct": cover}
 
 
-def loop(path):
+def loop(path, log):
+    check_converged_log(log)
     margin, crossover = phase_margin(*read_loop_gain(path))
     return {"pm_deg": margin, "crossover_khz": crossover / 1e3}
 
 
-KINDS = {"wakeup": wakeup, "line": line, "trim": trim, "loop": loop}
+# the step benches step their loop 150 us after power-up
+STEP_AT = 150e-6
+
+
+def step(path):
+    overshoot, margin = step_figures(*read_columns(path, ("time", "response")), STEP_AT)
+    return {"overshoot_pct": overshoot, "pm_est_deg": margin}
+
+
+# kind: (function, its files)
+KINDS = {"wakeup": (wakeup, "FILE"), "line": (line, "FILE"), "trim": (trim, "FILE"),
+         "loop": (loop, "FILE LOG"), "step": (step, "FILE")}
 
 
 def main(arguments):
-    if len(arguments) != 2 or arguments[0] not in KINDS:
-        print(f"error: usage: python3 -m qbg.post {{{'|'.join(KINDS)}}} FILE",
-              file=sys.stderr)
+    if not arguments or arguments[0] not in KINDS \
+            or len(arguments) != 1 + len(KINDS[arguments[0]][1].split()):
+        usage = " | ".join(f"{kind} {files}" for kind, (_, files) in KINDS.items())
+        print(f"error: usage: python3 -m qbg.post {{{usage}}}", file=sys.stderr)
         return 1
-    kind, path = arguments
+    kind, *paths = arguments
     try:
-        figures = KINDS[kind](path)
+        figures = KINDS[kind][0](*paths)
     except MeasurementError as error:
         print(f"error: {kind}: {error}", file=sys.stderr)
         return 1

@@ -30,7 +30,7 @@ def test_wakeup(wrdata, capsys):
 
 def test_line(wrdata, capsys):
     vdd = np.linspace(1.32, 1.08, 25)
-    path = wrdata({"v-sweep": vdd, "v(vref)": 0.6 + 3e-3 * vdd})
+    path = wrdata({"supply": vdd, "v(vref)": 0.6 + 3e-3 * vdd})
     assert main(["line", str(path)]) == 0
     assert figures(capsys.readouterr().out) == {"line_mv_per_v": pytest.approx(3, rel=1e-5)}
 
@@ -51,21 +51,59 @@ def test_loop(wrdata, capsys):
     path = wrdata({"frequency": freq, "vx1_re": vx1.real, "vx1_im": vx1.imag,
                    **{name: zero for name in ("ix1_re", "ix1_im", "vx2_re", "vx2_im",
                                               "ix2_re", "ix2_im")}})
-    assert main(["loop", str(path)]) == 0
+    log = path.with_name("run.log")
+    log.write_text(NEWTON_LOG)
+    assert main(["loop", str(path), str(log)]) == 0
     result = figures(capsys.readouterr().out)
     assert result == {"pm_deg": pytest.approx(65.66, abs=0.1),
                       "crossover_khz": pytest.approx(455.0, rel=5e-3)}
+
+
+NEWTON_LOG = """Circuit: * run at tt, 1.2 V, 27 C
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 181
+"""
+
+FALLBACK_LOG = """Circuit: * run at ff, 1.32 V, 85 C
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+No. of Data Rows : 181
+"""
+
+
+@pytest.mark.parametrize("log, message", [
+    (FALLBACK_LOG, "transient fallback"),
+    ("", "not an ngspice log"),
+    (None, "cannot read"),
+])
+def test_loop_refuses_unconverged_or_missing_log(wrdata, capsys, log, message):
+    freq = np.logspace(0, 9, 181)
+    vx1 = 0.99 + 0 * freq
+    zero = np.zeros_like(freq)
+    path = wrdata({"frequency": freq, "vx1_re": vx1, "vx1_im": zero,
+                   **{name: zero for name in ("ix1_re", "ix1_im", "vx2_re", "vx2_im",
+                                              "ix2_re", "ix2_im")}})
+    log_path = path.with_name("run.log")
+    if log is not None:
+        log_path.write_text(log)
+    assert main(["loop", str(path), str(log_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: loop: ") and message in error
 
 
 @pytest.mark.parametrize("arguments", [
     ["wakeup", "absent.txt"],
     ["trim"],
     ["noise", "data.txt"],
+    ["loop", "data.txt"],
+    ["line", "data.txt", "data.txt"],
     ["line", "data.txt"],
 ])
 def test_error_line(tmp_path, monkeypatch, capsys, arguments):
     monkeypatch.chdir(tmp_path)
-    (tmp_path / "data.txt").write_text(" v-sweep v(vref)\n 1.08 0.6\n 1.2 text\n")
+    (tmp_path / "data.txt").write_text(" supply v(vref)\n 1.08 0.6\n 1.2 text\n")
     assert main(arguments) == 1
     output = capsys.readouterr()
     assert output.out == ""

@@ -1,0 +1,61 @@
+* bufferstep: closed-loop step response of the VREF buffer with its load
+*
+* Stands in for the buffer bench where no operating point converges by Newton iteration
+* (fast_hot): a 1 mV step in series with the feedback at FB, at 150 us after power-up.
+* VREF follows T / (1 + T), and its overshoot gives the damping.
+.include cells/qbg_pdctl.spice
+.include cells/qbg_core.spice
+.include cells/qbg_opamp.spice
+.include cells/qbg_startup.spice
+.include cells/qbg_trim.spice
+.include cells/qbg_buffer.spice
+.include cells/quasibandgap.spice
+.include benches/load.spice
+
+.subckt quasibandgap_fb_cut VDD VSS PD TRIM3 TRIM2 TRIM1 TRIM0 VREF FB
+XPDCTL VDD VSS PD PD_B PD_BUF qbg_pdctl
+XCORE VDD VSS PD_BUF PG A B E D1 D2 TAIL IB_BUF
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 qbg_core
+XOPAMP VDD VSS D1 D2 TAIL PG PD_BUF PD_B qbg_opamp
+XSTART VDD VSS A PG PD_BUF PD_B qbg_startup
+XTRIM VDD VSS TRIM3 TRIM2 TRIM1 TRIM0
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCORE qbg_trim
+XBUF VDD VSS VCORE FB VREF IB_BUF PD_BUF PD_B qbg_buffer
+.ends quasibandgap_fb_cut
+
+* supply ramp through 10 Ohm
+Vsup sup 0 pwl(0 0 20u {vdd})
+Rsup sup vdd 10
+
+* pins through 1 kOhm, PD low, code 1000
+Vhigh high 0 pwl(0 0 20u {vdd})
+Rpd pd 0 1k
+Rt3 high t3 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+
+XDUT vdd 0 pd t3 t2 t1 t0 vref fb quasibandgap_fb_cut
+XLOAD vref 0 vref_load
+
+* the step, 10 ns edge
+Vstep vref fb pwl(0 0 150u 0 150.01u 1m)
+
+.control
+save v(vref) v(xdut.a) v(xdut.b) v(xdut.e) v(vref)
+tran 0.1u 200u 0 0.1u uic
+meas tran volt avg v(vref) from=140u to=150u
+meas tran node_a avg v(xdut.a) from=140u to=150u
+meas tran node_b avg v(xdut.b) from=140u to=150u
+meas tran node_e avg v(xdut.e) from=140u to=150u
+if volt > 0.5 & volt < 0.7 & abs(node_a - node_b) < 0.01 & node_e > 0.03
+  echo "VREF before the step: $&volt V"
+  let response = v(vref)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata bufferstep.txt response
+else
+  echo "no figure: the core is not in its operating state before the step"
+end
+.endc
+.end
