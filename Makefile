@@ -3,7 +3,7 @@
 CONFIG := signoff/quasibandgap.toml
 PYTHON ?= python3
 
-.PHONY: all core typical test unit signoff pending spread300 clean
+.PHONY: all core typical test unit signoff pending spread300 steps clean
 
 all: core
 
@@ -36,6 +36,14 @@ pending:
 spread300: core
 	mkdir -p runs
 	signoff sim $(CONFIG) dc --corner typical --samples 300 | tee runs/spread300.txt
+
+# Record the closed-loop step estimates of both loop margins at every corner in runs/
+steps: core
+	mkdir -p runs
+	for corner in typical slow_cold fast_hot; do \
+		signoff sim $(CONFIG) loopstep --corner $$corner --samples 0; \
+		signoff sim $(CONFIG) bufferstep --corner $$corner --samples 0; \
+	done 2>&1 | tee runs/steps.txt
 
 clean:
 	rm -rf build

@@ -1,8 +1,4 @@
-* bufferstep: closed-loop step response of the VREF buffer with its load
-*
-* Stands in for the buffer bench where no operating point converges by Newton iteration
-* (fast_hot): a 1 mV step in series with the feedback at FB, at 150 us after power-up.
-* VREF follows T / (1 + T), and its overshoot gives the damping.
+* bufferstep: closed-loop step of the VREF buffer
 .include cells/qbg_pdctl.spice
 .include cells/qbg_core.spice
 .include cells/qbg_opamp.spice
@@ -38,7 +34,8 @@ Rt0 t0 0 1k
 XDUT vdd 0 pd t3 t2 t1 t0 vref fb quasibandgap_fb_cut
 XLOAD vref 0 vref_load
 
-* the step, 10 ns edge
+* Step 1 mV in series with the feedback at 150 us. VREF follows T / (1 + T), so its
+* overshoot gives the damping where the buffer bench has no Newton operating point.
 Vstep vref fb pwl(0 0 150u 0 150.01u 1m)
 
 .control

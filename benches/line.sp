@@ -1,4 +1,4 @@
-* line: VREF over the supply range, 1.08 to 1.32 V in nine steps of 30 mV
+* line: VREF over the supply range
 .include cells/qbg_pdctl.spice
 .include cells/qbg_core.spice
 .include cells/qbg_opamp.spice
@@ -8,12 +8,10 @@
 .include cells/quasibandgap.spice
 .include benches/load.spice
 
-* A transient rather than a DC sweep: at fast_hot no operating point of this macro
-* converges by Newton iteration, and the transient fallback leaves it unsettled.
-* Power-up to 1.08 V by 20 us, held to 140 us, then one step of 30 mV with a 1 us
-* edge every 40 us, through 10 Ohm.
-Vsup sup 0 pwl(0 0 20u 1.08 140u 1.08 141u 1.11 180u 1.11 181u 1.14 220u 1.14
-+ 221u 1.17 260u 1.17 261u 1.20 300u 1.20 301u 1.23 340u 1.23 341u 1.26 380u 1.26
+* Power up to the corner's supply, then step from 1.08 to 1.32 V by 30 mV every 40 us,
+* through 10 Ohm. This is a transient because at fast_hot no DC sweep point converges by Newton.
+Vsup sup 0 pwl(0 0 20u {vdd} 100u {vdd} 101u 1.08 140u 1.08 141u 1.11 180u 1.11 181u 1.14
++ 220u 1.14 221u 1.17 260u 1.17 261u 1.20 300u 1.20 301u 1.23 340u 1.23 341u 1.26 380u 1.26
 + 381u 1.29 420u 1.29 421u 1.32 460u 1.32)
 Rsup sup vdd 10
 

@@ -1,8 +1,4 @@
-* loopstep: closed-loop step response of the core's op-amp loop
-*
-* Stands in for the loop bench where no operating point converges by Newton iteration
-* (fast_hot): a 1 mV step in series with the loop at PG, at 150 us after power-up. The
-* op-amp side of the cut follows -T / (1 + T), and its overshoot gives the damping.
+* loopstep: closed-loop step of the core loop
 .include cells/qbg_pdctl.spice
 .include cells/qbg_core.spice
 .include cells/qbg_opamp.spice
@@ -38,7 +34,8 @@ Rt0 t0 0 1k
 XDUT vdd 0 pd t3 t2 t1 t0 vref pg_oa xdut.pg quasibandgap_pg_cut
 XLOAD vref 0 vref_load
 
-* the step, 10 ns edge
+* Step 1 mV in series with the cut at 150 us. The op-amp side follows -T / (1 + T),
+* so its overshoot gives the damping where the loop bench has no Newton operating point.
 Vstep xdut.pg pg_oa pwl(0 0 150u 0 150.01u 1m)
 
 .control

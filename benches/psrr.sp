@@ -8,11 +8,9 @@
 .include cells/quasibandgap.spice
 .include benches/load.spice
 
-* A transient rather than an AC analysis: at fast_hot no operating point of this macro
-* converges by Newton iteration, and an AC analysis after ngspice's transient operating
-* point linearises the circuit wrongly (42.4 dB by Newton against 14.8 to 21.6 dB after
-* the transient operating point, typical). Power-up by 20 us through 10 Ohm, then
-* 20 mV of ripple at 1 kHz from 200 us, over one whole period.
+* Ramp the supply through 10 Ohm, then add 20 mV of ripple at 1 kHz from 200 us.
+* This is a transient because at fast_hot no operating point converges by Newton, and
+* an AC analysis after ngspice's transient operating point linearises wrongly.
 Vsup sup 0 pwl(0 0 20u {vdd})
 Vrip rip sup sin(0 20m 1k 200u)
 Rsup rip vdd 10

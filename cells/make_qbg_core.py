@@ -14,8 +14,8 @@ R3_TOP, R3_TAPS = 176, 16      # step 1/168 = 0.595 %, inside 0.587 % to 0.600 %
 
 # Device cards
 RUNIT = "rhigh w=3u l=8u"
-MIRROR = "w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u"
-BIAS = "w=2u l=25u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u"
+MIRROR = "w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u"
+BIAS = "w=5u l=25u as=1.5e-12 ad=1.5e-12 ps=10.6u pd=10.6u"
 PAIR = "w=20u l=8u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u"
 
 
@@ -60,7 +60,8 @@ def netlist():
         "* header, L = 1 um because a short PMOS leaks 4 nA/um at fast_hot and a 1 um one 0.15 nA/um",
         "XMH VDDM PD VDD VDD sg13_lv_pmos w=10u l=1u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u",
         "",
-        "* mirror units 4/25 um: strong inversion (gm/Id near 6 /V) for matching, L for Early voltage",
+        "* mirror units 10/25 um: L for Early voltage, W so that M4 stays saturated with T0 at 0.63 V",
+        "* and VDD at 1.08 V at fast_hot (VSG 0.78 V at 4 um wide, with 0.43 V across M4)",
         *devices("M1", J, f"A PG VDDM VDD sg13_lv_pmos {MIRROR}"),
         *devices("M2", 1, f"B PG VDDM VDD sg13_lv_pmos {MIRROR}"),
         *devices("M3", P, f"F PG VDDM VDD sg13_lv_pmos {MIRROR}"),

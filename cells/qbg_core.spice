@@ -5,17 +5,18 @@
 * header, L = 1 um because a short PMOS leaks 4 nA/um at fast_hot and a 1 um one 0.15 nA/um
 XMH VDDM PD VDD VDD sg13_lv_pmos w=10u l=1u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
 
-* mirror units 4/25 um: strong inversion (gm/Id near 6 /V) for matching, L for Early voltage
-XM1_1 A PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
-XM1_2 A PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
-XM1_3 A PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
-XM2_1 B PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
-XM3_1 F PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
-XM3_2 F PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
-XM4_1 T0 PG VDDM VDD sg13_lv_pmos w=4u l=25u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+* mirror units 10/25 um: L for Early voltage, W so that M4 stays saturated with T0 at 0.63 V
+* and VDD at 1.08 V at fast_hot (VSG 0.78 V at 4 um wide, with 0.43 V across M4)
+XM1_1 A PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+XM1_2 A PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+XM1_3 A PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+XM2_1 B PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+XM3_1 F PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+XM3_2 F PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+XM4_1 T0 PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
 
 * buffer bias, half a unit
-XM6 IB_BUF PG VDDM VDD sg13_lv_pmos w=2u l=25u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM6 IB_BUF PG VDDM VDD sg13_lv_pmos w=5u l=25u as=1.5e-12 ad=1.5e-12 ps=10.6u pd=10.6u
 
 * Q1 diode branch, one Nx=1 instance per unit area; selft=0 as 40 nA makes no self-heating
 XQ1_1 A A VSS VSS npn13G2 Nx=1 selft=0

@@ -17,22 +17,31 @@ XMTF NTF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd
 XML1 D1 D1 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 XML2 D2 D1 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 
-* second stage, 6x the load density so D2 sits where D1 does (no systematic offset)
+* second stage, 12 units so that D2 sits where D1 does (no systematic offset)
 XM6A PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 XM6B PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 XM6C PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 XM6D PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 XM6E PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 XM6F PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6G PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6H PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6I PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6J PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6K PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XM6L PG D2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 
-* second-stage sink, 3x the tail
+* second-stage sink, 6x the tail, for a PG pole well above the crossover with the wide mirror gates
 XM7A PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XM7B PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XM7C PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
-XM7F N7F PD_B VSS VSS sg13_lv_nmos w=6u l=0.13u as=1.8e-12 ad=1.8e-12 ps=12.6u pd=12.6u ; short L, off in power-down
+XM7D PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM7E PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM7F PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XM7S N7F PD_B VSS VSS sg13_lv_nmos w=12u l=0.13u as=3.6e-12 ad=3.6e-12 ps=24.6u pd=24.6u ; short L, off in power-down
 
-* Miller compensation, 8 pF for a 110 kHz crossover with the mirror gates on PG
-XCC D2 NCC cap_cmim w=73u l=73u
+* Miller compensation, 12 pF for a 120 kHz crossover with the mirror gates on PG
+XCC D2 NCC cap_cmim w=89u l=89u
 XRZ NCC PG VSS rhigh w=1u l=30u
 
 * power-down: PG and D2 to VDD, so the mirror and the second stage are off

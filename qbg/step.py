@@ -1,18 +1,4 @@
-"""Overshoot of a closed-loop step response, and the phase margin it implies
-
-A bench steps a small voltage in series with the loop at its cut, so that the
-far side of the cut follows T / (1 + T). For a loop whose closed-loop response
-is dominated by one pair of poles, the overshoot M fixes the damping ratio
-
-    zeta = -ln M / sqrt(pi^2 + ln^2 M)
-
-and the phase margin of the matching open loop is
-
-    PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
-
-This is an estimate for a loop that is not second order, and a response with
-no overshoot only bounds the margin from below (76.3 deg at zeta = 1).
-"""
+"""Closed-loop step overshoot"""
 
 import numpy as np
 
@@ -21,7 +7,6 @@ from qbg.wakeup import window_mean
 
 BEFORE = 5e-6       # baseline window ending at the step
 FINAL = 10e-6       # final-value window ending at the end of the record
-CRITICAL_PM = 76.345
 
 
 def overshoot(time, value, step):
@@ -50,7 +35,10 @@ def overshoot(time, value, step):
 
 
 def damping(fraction):
-    """Damping ratio of a pole pair from its overshoot fraction (1 for none)."""
+    """Damping ratio of a pole pair from its overshoot M (1 for none).
+
+        zeta = -ln M / sqrt(pi^2 + ln^2 M)
+    """
     if not 0 <= fraction < 1:
         raise MeasurementError(f"overshoot {fraction:.3g} is outside 0 to 1")
     if fraction == 0:
@@ -60,7 +48,13 @@ def damping(fraction):
 
 
 def phase_margin_from_damping(zeta):
-    """Phase margin in degrees of the open loop whose closed loop has damping zeta."""
+    """Phase margin in degrees of the open loop whose closed loop has damping zeta.
+
+        PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2))
+
+    This is an estimate for a loop that is not second order, and no overshoot
+    only bounds the margin from below (76.3 deg at zeta = 1).
+    """
     return np.degrees(np.arctan(2 * zeta / np.sqrt(np.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
 
 
