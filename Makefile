@@ -3,6 +3,10 @@
 CONFIG := signoff/quasibandgap.toml
 PYTHON ?= python3
 
+# Fail a recipe when any command of a pipe fails
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 .PHONY: all core typical test unit signoff pending spread300 steps clean
 
 all: core

@@ -37,7 +37,7 @@ XDUT vdd 0 pd t3 t2 t1 t0 vref fb quasibandgap_fb_cut
 XLOAD vref 0 vref_load
 
 * Give FB the guess of VREF, so that Newton starts both sides of the cut in place.
-.nodeset v(fb)={0.598*guess_typ + 0.593*guess_cold + 0.606*guess_hot}
+.nodeset v(fb)={0.599*guess_typ + 0.601*guess_cold + 0.603*guess_hot}
 
 * Tian probes, injecting into the loaded output
 Vprobe vref fb dc 0 ac 1

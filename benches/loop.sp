@@ -39,7 +39,7 @@ XLOAD vref 0 vref_load
 
 * Give the op-amp side of the cut the guess of PG too. Newton otherwise starts it at 0 V
 * and fails at slow_cold, and the transient fallback settles in a false state.
-.nodeset v(pg_oa)={0.463*guess_typ + 0.374*guess_cold + 0.521*guess_hot}
+.nodeset v(pg_oa)={0.612*guess_typ + 0.481*guess_cold + 0.729*guess_hot}
 
 * Tian probes, injecting into the mirror side
 Vprobe xdut.pg pg_oa dc 0 ac 1

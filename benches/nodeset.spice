@@ -6,24 +6,26 @@
 .param guess_cold = {vdd < 1.1 ? 1 : 0}
 .param guess_hot = {vdd > 1.3 ? 1 : 0}
 .param guess_typ = {1 - guess_cold - guess_hot}
-.nodeset v(xdut.pg)={0.464*guess_typ + 0.374*guess_cold + 0.522*guess_hot}
-.nodeset v(xdut.a)={0.581*guess_typ + 0.685*guess_cold + 0.492*guess_hot}
-.nodeset v(xdut.b)={0.581*guess_typ + 0.685*guess_cold + 0.492*guess_hot}
+.nodeset v(xdut.pg)={0.612*guess_typ + 0.481*guess_cold + 0.729*guess_hot}
+.nodeset v(xdut.a)={0.579*guess_typ + 0.684*guess_cold + 0.490*guess_hot}
+.nodeset v(xdut.b)={0.579*guess_typ + 0.684*guess_cold + 0.491*guess_hot}
 .nodeset v(xdut.e)={0.084*guess_typ + 0.065*guess_cold + 0.102*guess_hot}
-.nodeset v(xdut.xcore.f)={0.581*guess_typ + 0.685*guess_cold + 0.492*guess_hot}
-.nodeset v(xdut.t0)={0.627*guess_typ + 0.622*guess_cold + 0.635*guess_hot}
-.nodeset v(xdut.vcore)={0.598*guess_typ + 0.593*guess_cold + 0.606*guess_hot}
-.nodeset v(vref)={0.598*guess_typ + 0.593*guess_cold + 0.606*guess_hot}
-.nodeset v(xdut.d1)={0.734*guess_typ + 0.563*guess_cold + 0.912*guess_hot}
-.nodeset v(xdut.d2)={0.733*guess_typ + 0.565*guess_cold + 0.911*guess_hot}
-.nodeset v(xdut.tail)={0.416*guess_typ + 0.439*guess_cold + 0.403*guess_hot}
-.nodeset v(xdut.xopamp.nbias)={0.323*guess_typ + 0.363*guess_cold + 0.289*guess_hot}
-.nodeset v(xdut.xstart.s)={0.007*guess_typ + 0.008*guess_cold + 0.006*guess_hot}
-.nodeset v(xdut.xcore.vddm)={vdd - 0.012}
-.nodeset v(xdut.xbuf.n1)={0.797*guess_typ + 0.614*guess_cold + 0.978*guess_hot}
-.nodeset v(xdut.xbuf.d2)={0.696*guess_typ + 0.549*guess_cold + 0.836*guess_hot}
-.nodeset v(xdut.xbuf.tail)={0.207*guess_typ + 0.199*guess_cold + 0.195*guess_hot}
-.nodeset v(xdut.ib_buf)={0.249*guess_typ + 0.319*guess_cold + 0.193*guess_hot}
-.nodeset v(xdut.xbuf.c1)={0.429*guess_typ + 0.337*guess_cold + 0.513*guess_hot}
-.nodeset v(xdut.xbuf.c2)={0.426*guess_typ + 0.335*guess_cold + 0.508*guess_hot}
-.nodeset v(xdut.xbuf.x3)={0.823*guess_typ + 0.637*guess_cold + 1.019*guess_hot}
+.nodeset v(xdut.xcore.f)={0.579*guess_typ + 0.684*guess_cold + 0.491*guess_hot}
+.nodeset v(xdut.t0)={0.628*guess_typ + 0.629*guess_cold + 0.632*guess_hot}
+.nodeset v(xdut.vcore)={0.599*guess_typ + 0.601*guess_cold + 0.603*guess_hot}
+.nodeset v(vref)={0.599*guess_typ + 0.601*guess_cold + 0.603*guess_hot}
+.nodeset v(xdut.d1)={0.771*guess_typ + 0.592*guess_cold + 0.956*guess_hot}
+.nodeset v(xdut.d2)={0.768*guess_typ + 0.592*guess_cold + 0.952*guess_hot}
+.nodeset v(xdut.tail)={0.431*guess_typ + 0.450*guess_cold + 0.421*guess_hot}
+.nodeset v(xdut.xopamp.nbias)={0.286*guess_typ + 0.336*guess_cold + 0.242*guess_hot}
+.nodeset v(xdut.xopamp.nbs)={0.821*guess_typ + 0.646*guess_cold + 1.015*guess_hot}
+.nodeset v(xdut.xopamp.nbx)={0.404*guess_typ + 0.146*guess_cold + 0.690*guess_hot}
+.nodeset v(xdut.xstart.s)={0.007*guess_typ + 0.009*guess_cold + 0.006*guess_hot}
+.nodeset v(xdut.xcore.vddm)={vdd - 0.005}
+.nodeset v(xdut.xbuf.n1)={0.798*guess_typ + 0.613*guess_cold + 0.979*guess_hot}
+.nodeset v(xdut.xbuf.d2)={0.698*guess_typ + 0.549*guess_cold + 0.839*guess_hot}
+.nodeset v(xdut.xbuf.tail)={0.210*guess_typ + 0.205*guess_cold + 0.196*guess_hot}
+.nodeset v(xdut.ib_buf)={0.248*guess_typ + 0.319*guess_cold + 0.191*guess_hot}
+.nodeset v(xdut.xbuf.c1)={0.431*guess_typ + 0.344*guess_cold + 0.511*guess_hot}
+.nodeset v(xdut.xbuf.c2)={0.428*guess_typ + 0.342*guess_cold + 0.506*guess_hot}
+.nodeset v(xdut.xbuf.x3)={0.822*guess_typ + 0.636*guess_cold + 1.017*guess_hot}

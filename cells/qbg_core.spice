@@ -2,8 +2,9 @@
 * Typed out by cells/make_qbg_core.py, which holds the sizes and their reasons; edit the script.
 .subckt qbg_core VDD VSS PD PG A B E D1 D2 TAIL IB_BUF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 
-* header, L = 1 um because a short PMOS leaks 4 nA/um at fast_hot and a 1 um one 0.15 nA/um
-XMH VDDM PD VDD VDD sg13_lv_pmos w=10u l=1u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+* header, L = 1 um because a short PMOS leaks 4 nA/um at fast_hot and a 1 um one 0.15 nA/um;
+* 30 um wide for a drop of 5 mV, as M4 has little headroom at 1.08 V
+XMH VDDM PD VDD VDD sg13_lv_pmos w=30u l=1u as=9e-12 ad=9e-12 ps=60.6u pd=60.6u
 
 * mirror units 10/25 um: L for Early voltage, W so that M4 stays saturated with T0 at 0.63 V
 * and VDD at 1.08 V at fast_hot (VSG 0.78 V at 4 um wide, with 0.43 V across M4)

@@ -1,11 +1,16 @@
 * qbg_opamp: core loop amplifier
 .subckt qbg_opamp VDD VSS D1 D2 TAIL PG PD PD_B
 
-* bias, from its own source rather than the core mirror
-* A mirror-fed bias closes a positive loop from PG through the sink back to PG (23 deg
-* of margin), and it collapses with the core current so that PG can no longer be pulled
-* down. The source gives 0.4 to 0.8 uA over the corners and is off in power-down.
-XMBS NBIAS PD VDD VDD sg13_lv_pmos w=0.8u l=40u as=0.24e-12 ad=0.24e-12 ps=2.2u pd=2.2u
+* bias, VSG of XMBP over XRB, into the NBIAS diode
+* A PMOS with its gate at ground gave a bias that grew by 70 % from 1.08 to 1.32 V, and
+* that ripple set the PSRR. XMBP's gate drive moves only by its log of XMBL's current.
+* The bias is not taken from the core mirror because that closes a positive loop on PG.
+XRB VDD NBS VSS rhigh w=0.5u l=320u
+XMBP NBX NBS VDD VDD sg13_lv_pmos w=8u l=2u as=2.4e-12 ad=2.4e-12 ps=16.6u pd=16.6u
+XMBO NBIAS NBX NBS VDD sg13_lv_pmos w=4u l=1u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+XMBL NBX PD_B NBL VSS sg13_lv_nmos w=0.5u l=80u as=0.15e-12 ad=0.15e-12 ps=1.6u pd=1.6u
+XMBU NBX PD_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15e-12 ad=0.15e-12 ps=1.6u pd=1.6u ; holds XMBO off in power-down
+XMBLF NBL PD_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15e-12 ad=0.15e-12 ps=1.6u pd=1.6u ; short L, off in power-down
 XMB NBIAS NBIAS NBF VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XMBF NBF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u ; matches the footers below
 
