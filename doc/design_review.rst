@@ -20,7 +20,7 @@ The plan of quasibandgap was reviewed before design work by reviewers who had on
    * - DR2
      - serious
      - Core loop at slow_cold with a weak-inversion mirror: the second-stage pole sat at the crossover, and the path through node A adds a right-half-plane zero, for 24 to 33 deg of margin.
-     - Strong-inversion mirror (4/25 um units), compensation checked at slow_cold with the real PG load, node-A capacitor that keeps the node-A time constant above node B's.
+     - Strong-inversion mirror (10/25 um units), compensation checked at slow_cold with the real PG load, node-A capacitor that keeps the node-A time constant above node B's.
      - row loop_phase_margin at every corner
    * - DR3
      - serious
@@ -35,7 +35,7 @@ The plan of quasibandgap was reviewed before design work by reviewers who had on
    * - DR5
      - serious
      - VREF spread at typical: weak-inversion mirror units of 60 um2, an offset gain of 3.8, and missing terms gave 4.25 % at 3 sigma.
-     - Mirror at gm/Id near 6 /V with 100 um2 units, Q1 of 32 instances, input pair of 160 um2 each, resistor units of 24 um2 whose ratios average over many units.
+     - Mirror in strong inversion with 250 um2 units (10/25 um, widened for headroom at 1.08 V), Q1 of 32 instances, input pair of 160 um2 each, resistor units of 24 um2 whose ratios average over many units.
      - row vref_spread (30 samples); 300 samples by ``make spread300``
    * - DR6
      - moderate

@@ -47,7 +47,30 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlist. Unless a row says otherwise, they come from one `signoff run signoff/quasibandgap.toml` of the committed design (table.md and values.csv under build/signoff/quasibandgap/spec/), with the bench named in each row. The limits are those of the specification.
+
+| Figure | Bench | typical | slow_cold | fast_hot | Limit | Status |
+|---|---|---|---|---|---|---|
+| VREF at code 1000 | dc | 0.5995 V | 0.6005 V | 0.6028 V | 0.5964 to 0.6036 V typical, 0.582 to 0.618 V | met |
+| VREF spread, mean +/- 3 sigma, 30 samples | dc | 0.5893 to 0.6091 V | | | 0.582 to 0.618 V | met |
+| Box TC, -40 to 85 C, centred code (8 at every corner) | tc | 8.6 ppm/C | 6.7 ppm/C | 32.0 ppm/C | 50 ppm/C (stretch 30) | met, stretch missed at fast_hot |
+| Line regulation, 1.08 to 1.32 V | line | 2.24 mV/V | 0.10 mV/V | 5.39 mV/V | 5 mV/V | missed at fast_hot, open |
+| PSRR at 1 kHz, buffer loaded | psrr | 46.6 dB | 46.1 dB | 44.2 dB | 40 dB | met |
+| Supply current, load included | supply | 16.5 uA | | | 24 uA | met |
+| Power-down current | powerdown | | | 60 nA | 100 nA | met |
+| Wake-up to 0.5 % of the value before sleep | wakeup | 15.2 us | 8.9 us | 14.3 us | 20 us | met |
+| Wake-up, 30 mismatch samples, worst | wakeup | 15.6 us | 9.1 us | | 20 us | met |
+| Largest trim step | trim | 0.596 % | 0.595 % | 0.600 % | 0.6 % | met |
+| Trim coverage | trim | 4.66 % | 4.66 % | 4.65 % | 4.5 % | met |
+| VREF after a 10 ms supply ramp | startup | 0.5994 V | 0.6005 V | 0.6028 V | 0.573 to 0.627 V | met |
+| Core loop phase margin | loop | 70.0 deg | 72.8 deg | not measured | 45 deg | open at fast_hot |
+| Core loop, step estimate | loopstep | 73.7 deg | 76.3 deg (no overshoot) | 72.7 deg | | estimate |
+| Buffer phase margin, 10 pF and 200 kOhm | buffer | 70.5 deg | 72.1 deg | not measured | 45 deg | open at fast_hot |
+| Buffer, step estimate | bufferstep | 65.9 deg | 68.8 deg | 62.2 deg | | estimate |
+| Output noise, 0.1 to 10 Hz | noise | 38.4 uVrms | | | 20 uVrms (stretch) | stretch missed |
+| Model against transistors | none yet | | | | 1 mV | open |
+
+The loop and buffer margins at typical and slow_cold come from `signoff sim` runs of the same netlist, because the whole run gives no figure for a row with an open corner. At fast_hot no operating point of the macro converges by Newton iteration, and an AC analysis after ngspice's transient operating point is not a linearisation at a converged point, so those two benches refuse to give a figure there. The loopstep and bufferstep benches step a 1 mV source in series with each loop and estimate the margin from the overshoot (`make steps`, recorded in runs/steps.txt). Every open item and its reason is in signoff/pending.
 
 ## Use
 
@@ -61,7 +84,7 @@ Pass the tests (unit tests, the whole sign-off over every corner, then the open 
 
     make test
 
-`make spread300` records the VREF spread over 300 mismatch samples in runs/.
+`make spread300` records the VREF spread over 300 mismatch samples in runs/, and `make steps` records the step estimates of both loop margins at every corner.
 
 ## Files
 

@@ -34,3 +34,5 @@ The power-up and wake-up transients now settle at all three corners. The loop be
 | the same with Cc 8 pF (kept) | 10.9 us | 7.6 us at slow_cold, 12.3 us at fast_hot |
 
 These runs used the wakeup bench's deck at each corner with the schematic netlist, with the cell changed in a scratch copy.
+
+The Miller capacitor was later raised to 12 pF with a wider mirror and a doubled second stage; the note on line regulation has those runs.

@@ -25,4 +25,15 @@ Each change in a scratch copy. Line bench at fast_hot, loop bench at typical and
 | 10/25 um | 6 sink units | 8 pF | 4.81 mV/V | 55.5 / 50.7 deg | 60.7 deg | 7.5 us | 17.8 uA |
 | 10/25 um (kept) | 6 sink units | 12 pF | 4.81 mV/V | 70.9 / 73.5 deg | 72.7 deg | 7.0 us | 17.8 uA |
 
-With the mirror saturated, VREF at fast_hot rises evenly by about 4 mV/V over the whole range, so what is left is the op-amp's own supply sensitivity. Its bias comes from a PMOS whose gate sits at ground, so the tail current grows by about 70 % from 1.08 to 1.32 V. The margin to the limit at fast_hot is 4 %.
+## Still open at fast_hot
+
+The op-amp bias was then made nearly independent of the supply for the PSRR (see the note on the op-amp bias), and line regulation at fast_hot rose again to 5.78 mV/V. A header of 30 um in place of 10 um (5 mV less drop) brought it to 5.33 mV/V, and the final bias sizes give 5.39 mV/V, against 2.3 mV/V at typical and 0.10 mV/V at slow_cold.
+
+| Attempt | Line, fast_hot |
+|---|---|
+| 1. mirror units 10/25 um, second stage doubled, Cc 12 pF | 4.81 mV/V, with PSRR 39.2 dB at slow_cold |
+| 2. op-amp bias from XMBP's gate drive over XRB | 5.78 mV/V |
+| 3. header 30/1 um | 5.33 mV/V |
+| 4. final bias sizes (kept) | 5.39 mV/V |
+
+The core alone gives most of it: in attempt 3, VCORE rises by 1.34 mV from 1.08 to 1.32 V, and VREF by 1.28 mV. The slope is 9 mV/V at the bottom and 5 mV/V at the top. The sign follows the difference in drain voltage between M4 (T0 at 0.63 V) and M2 (node B): M4 has 0.14 V less at fast_hot, about the same at typical and more at slow_cold, where the figure is lowest. The likely fix is to hold the drains of all mirror outputs at one voltage, for example with cascodes whose gates track the larger of T0 and node B. It is not built, so the row stays open.
