@@ -1,15 +1,9 @@
 """Core netlist against its writer"""
-import importlib.util
-import pathlib
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from scripts import ROOT, load_script
 
 
 def load_writer():
-    spec = importlib.util.spec_from_file_location("make_qbg_core", ROOT / "cells" / "make_qbg_core.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("cells/make_qbg_core.py", "make_qbg_core")
 
 
 def test_committed_core_is_the_writer_output():

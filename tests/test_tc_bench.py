@@ -1,24 +1,13 @@
 """TC bench helpers: code pins, sample tables, ngspice log errors"""
 
-import importlib.util
-import pathlib
 import re
 
 import pytest
 
 from qbg import MeasurementError
+from scripts import load_script
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("tc_bench", ROOT / "benches" / "tc.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-tc = load_bench()
+tc = load_script("benches/tc.py", "tc_bench")
 
 
 def pulse_level(card, time_us):
