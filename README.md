@@ -53,6 +53,7 @@ All figures are from the schematic netlist. Unless a row says otherwise, they co
 |---|---|---|---|---|---|---|
 | VREF at code 1000 | dc | 0.5995 V | 0.6005 V | 0.6028 V | 0.5964 to 0.6036 V typical, 0.582 to 0.618 V | met |
 | VREF spread, mean +/- 3 sigma, 30 samples | dc | 0.5893 to 0.6091 V | | | 0.582 to 0.618 V | met |
+| VREF spread, 300 samples (`make spread300`, runs/spread300.txt) | dc | sigma 3.49 mV, 0.5888 to 0.6097 V | | | 0.582 to 0.618 V | met |
 | Box TC, -40 to 85 C, centred code (8 at every corner) | tc | 8.6 ppm/C | 6.7 ppm/C | 32.0 ppm/C | 50 ppm/C (stretch 30) | met, stretch missed at fast_hot |
 | Line regulation, 1.08 to 1.32 V | line | 2.24 mV/V | 0.10 mV/V | 5.39 mV/V | 5 mV/V | missed at fast_hot, open |
 | PSRR at 1 kHz, buffer loaded | psrr | 46.6 dB | 46.1 dB | 44.2 dB | 40 dB | met |
