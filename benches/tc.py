@@ -1,8 +1,4 @@
-"""TC bench: the trim code that centres VREF at 27 C, then VREF from -40 to 85 C.
-
-A command bench. It simulates the core through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-with the other blocks from their schematics, and prints tc_ppm and the chosen code.
-"""
+"""TC bench"""
 
 import os
 import re
@@ -166,6 +162,7 @@ def sweep(folder, code):
 
 
 def main():
+    # Find the centring code at 27 C, then sweep temperature at that code
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         code = centre_code(folder)

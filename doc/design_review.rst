@@ -51,9 +51,9 @@ The plan of quasibandgap was reviewed before design work by reviewers who had on
      - serious
      - The wake-up row timed settling to VREF's own final value. A core that stays off after PD falls reads 0 V and counts as settled at once, and one stuck at half current passes too.
      - The wakeup bench runs, sleeps and wakes. The value before sleep is the final value, VREF must fall below 0.1 V in sleep, and the run fails unless VREF returns to within 0.5 % of the value before sleep.
-     - row wakeup, project row wakeup_mismatch, tests of ``qbg.wakeup``
+     - row wakeup, project row wakeup_mismatch, planted fault startup_weak_kick (a kick too weak to start the core after a 20 us ramp, which the 10 ms startup row passes), tests of ``qbg.wakeup``
    * - DR9
      - moderate
      - The coverage formula measured the error from V_mid, half a step below the untrimmed code 1000. A die at -4.4 % at code 1000 is left 0.42 % low by the top code, more than half a step, while the formula reported 4.57 % coverage.
      - The tap order is reversed so that code 1000 selects 168 of 176 units, and the coverage formula uses V(1000) in both ratios. From the unit counts, the string covers 4.83 % low and 4.66 % high, with a step of 0.595 %.
-     - rows trim_step, trim_cover, tests of ``qbg.trim``
+     - rows trim_step, trim_cover, project row trim_cover_low (the side of the case), tests of ``qbg.trim``

@@ -6,7 +6,7 @@ from qbg import MeasurementError
 from qbg.drift import line_mv_per_v
 from qbg.step import step_figures
 from qbg.loop import check_converged_log, phase_margin, read_loop_gain
-from qbg.trim import trim_figures
+from qbg.trim import cover_sides
 from qbg.wakeup import settle_time
 from qbg.wrdata import read_columns
 
@@ -22,8 +22,9 @@ def line(path):
 
 
 def trim(path):
-    step, cover = trim_figures(*read_columns(path, ("code", "v(vref)")))
-    return {"step_pct": step, "cover_pct": cover}
+    step, low, high = cover_sides(*read_columns(path, ("code", "v(vref)")))
+    return {"step_pct": step, "cover_pct": min(low, high), "cover_low_pct": low,
+            "cover_high_pct": high}
 
 
 def loop(path, log):

@@ -19,17 +19,24 @@ def by_code(codes, values):
     return values[np.argsort(codes)]
 
 
-def trim_figures(codes, vref):
-    """Largest step and coverage, both in % of the code 1000 value."""
+def cover_sides(codes, vref):
+    """Largest step, and the coverage of a die that reads low and of one that reads
+    high at code 1000, all in % of the code 1000 value."""
     volts = by_code(codes, vref)
     check_vref(volts)
     centre = volts[UNTRIMMED]
 
     step = np.max(np.abs(np.diff(volts))) / centre
     half = step / 2
-    cover = min(1 - (1 - half) * centre / volts.max(),
-                (1 + half) * centre / volts.min() - 1)
-    return 100 * step, 100 * cover
+    low = 1 - (1 - half) * centre / volts.max()
+    high = (1 + half) * centre / volts.min() - 1
+    return 100 * step, 100 * low, 100 * high
+
+
+def trim_figures(codes, vref):
+    """Largest step and coverage, both in % of the code 1000 value."""
+    step, low, high = cover_sides(codes, vref)
+    return step, min(low, high)
 
 
 def nearest_code(values_by_code, target=0.6):

@@ -40,7 +40,9 @@ def test_trim(wrdata, capsys):
     path = wrdata({"code": codes, "v(vref)": 0.6 / 167 * (175 - codes)})
     assert main(["trim", str(path)]) == 0
     assert figures(capsys.readouterr().out) == {"step_pct": pytest.approx(0.5988, abs=1e-4),
-                                                "cover_pct": pytest.approx(4.6875, abs=1e-4)}
+                                                "cover_pct": pytest.approx(4.6875, abs=1e-4),
+                                                "cover_low_pct": pytest.approx(4.8571, abs=1e-4),
+                                                "cover_high_pct": pytest.approx(4.6875, abs=1e-4)}
 
 
 def test_loop(wrdata, capsys):

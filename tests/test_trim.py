@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from qbg import MeasurementError
-from qbg.trim import nearest_code, trim_figures
+from qbg.trim import cover_sides, nearest_code, trim_figures
 
 CODES = np.arange(16)
 UNIT = 0.6 / 167
@@ -17,6 +17,30 @@ def test_identical_units():
     assert step == pytest.approx(100 / 167, rel=1e-9)
     assert cover == pytest.approx(100 * ((1 + half) * 167 / 160 - 1), rel=1e-9)
     assert (round(step, 3), round(cover, 2)) == (0.599, 4.69)
+
+
+def test_cover_sides_of_the_drawn_string():
+    # 176 units with code k at 176 - k: a die 4.4 % low at code 1000 is within half a
+    # step after code 0000, and the high side is the narrower one
+    volts = 0.6 / 168 * (176 - CODES)
+    step, low, high = cover_sides(CODES, volts)
+    assert (round(step, 3), round(low, 2), round(high, 2)) == (0.595, 4.83, 4.66)
+    assert (1 - 0.044) * volts[0] / volts[8] > 1 - step / 200
+    assert trim_figures(CODES, volts)[1] == pytest.approx(high, rel=1e-12)
+
+
+def test_cover_takes_the_narrower_side():
+    unit = 0.6 / 168
+    high_narrower = unit * (176 - CODES)
+    low_narrower = np.where(CODES > 8, unit * (168 - 2 * (CODES - 8)), high_narrower)
+    for volts in (high_narrower, low_narrower):
+        step, low, high = cover_sides(CODES, volts)
+        assert trim_figures(CODES, volts) == pytest.approx((step, min(low, high)), rel=1e-12)
+    _, low, high = cover_sides(CODES, low_narrower)
+    half = 1 / 168
+    assert low == pytest.approx(100 * (1 - (1 - half) * 168 / 176), rel=1e-9)
+    assert high == pytest.approx(100 * ((1 + half) * 168 / 154 - 1), rel=1e-9)
+    assert low < high
 
 
 def test_row_order_does_not_matter():
