@@ -51,7 +51,7 @@ The plan of quasibandgap was reviewed before design work by reviewers who had on
      - serious
      - The wake-up row timed settling to VREF's own final value. A core that stays off after PD falls reads 0 V and counts as settled at once, and one stuck at half current passes too.
      - The wakeup bench runs, sleeps and wakes. The value before sleep is the final value, VREF must fall below 0.1 V in sleep, and the run fails unless VREF returns to within 0.5 % of the value before sleep.
-     - row wakeup, project row wakeup_mismatch, planted fault startup_weak_kick (a kick too weak to start the core after a 20 us ramp, which the 10 ms startup row passes), tests of ``qbg.wakeup``
+     - row wakeup, project row wakeup_mismatch, planted fault startup_weak_kick (a kick of 0.3/3 um that wakes the core in 22 to 25 us, while the 10 ms startup row passes), tests of ``qbg.wakeup``
    * - DR9
      - moderate
      - The coverage formula measured the error from V_mid, half a step below the untrimmed code 1000. A die at -4.4 % at code 1000 is left 0.42 % low by the top code, more than half a step, while the formula reported 4.57 % coverage.

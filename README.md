@@ -63,6 +63,7 @@ All figures are from the schematic netlist. Unless a row says otherwise, they co
 | Wake-up, 30 mismatch samples, worst | wakeup | 15.6 us | 9.1 us | | 20 us | met |
 | Largest trim step | trim | 0.596 % | 0.595 % | 0.600 % | 0.6 % | met |
 | Trim coverage | trim | 4.66 % | 4.66 % | 4.65 % | 4.5 % | met |
+| Trim coverage of a die that reads low (project row trim_cover_low) | trim | 4.83 % | 4.83 % | 4.82 % | 4.5 % | met |
 | VREF after a 10 ms supply ramp | startup | 0.5994 V | 0.6005 V | 0.6028 V | 0.573 to 0.627 V | met |
 | Core loop phase margin | loop | 70.0 deg | 72.8 deg | not measured | 45 deg | open at fast_hot |
 | Core loop, step estimate | loopstep | 73.7 deg | 76.3 deg (no overshoot) | 72.7 deg | | estimate |
