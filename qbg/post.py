@@ -4,8 +4,8 @@ import sys
 
 from qbg import MeasurementError
 from qbg.drift import line_mv_per_v
-from qbg.step import step_figures
 from qbg.loop import check_converged_log, phase_margin, read_loop_gain
+from qbg.step import step_figures
 from qbg.trim import cover_sides
 from qbg.wakeup import settle_time
 from qbg.wrdata import read_columns

@@ -62,6 +62,3 @@ def step_figures(time, value, step):
     """Overshoot in % and the phase margin estimate in degrees."""
     fraction = overshoot(time, value, step)
     return 100 * fraction, phase_margin_from_damping(damping(fraction))
-
-
-
