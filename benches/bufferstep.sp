@@ -7,17 +7,7 @@
 .include cells/qbg_buffer.spice
 .include cells/quasibandgap.spice
 .include benches/load.spice
-
-.subckt quasibandgap_fb_cut VDD VSS PD TRIM3 TRIM2 TRIM1 TRIM0 VREF FB
-XPDCTL VDD VSS PD PD_B PD_BUF qbg_pdctl
-XCORE VDD VSS PD_BUF PG A B E D1 D2 TAIL IB_BUF
-+ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 qbg_core
-XOPAMP VDD VSS D1 D2 TAIL PG PD_BUF PD_B qbg_opamp
-XSTART VDD VSS A PG PD_BUF PD_B qbg_startup
-XTRIM VDD VSS TRIM3 TRIM2 TRIM1 TRIM0
-+ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCORE qbg_trim
-XBUF VDD VSS VCORE FB VREF IB_BUF PD_BUF PD_B qbg_buffer
-.ends quasibandgap_fb_cut
+.include benches/cuts.spice
 
 * supply ramp through 10 Ohm
 Vsup sup 0 pwl(0 0 20u {vdd})
@@ -39,7 +29,7 @@ XLOAD vref 0 vref_load
 Vstep vref fb pwl(0 0 150u 0 150.01u 1m)
 
 .control
-save v(vref) v(xdut.a) v(xdut.b) v(xdut.e) v(vref)
+save v(vref) v(xdut.a) v(xdut.b) v(xdut.e)
 tran 0.1u 200u 0 0.1u uic
 meas tran volt avg v(vref) from=140u to=150u
 meas tran node_a avg v(xdut.a) from=140u to=150u

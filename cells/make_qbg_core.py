@@ -7,9 +7,7 @@ import sys
 P, J, N = 2, 3, 8
 Q1_COUNT = 32
 R2_UNITS = 288                  # R3 / R2 = 168 / 288 puts VREF at 0.6 V at code 1000 (TC bench, typical)
-R2A_UNITS = (96, ())            # R2B / J
-R2F_UNITS = (144, ())           # R2B / P
-R1_UNITS = (18, ())             # R2 / R1 = 16.0 cancels the junction drift (TC bench, typical: 15.9 and 16.1 tilt it)
+R1_UNITS = 18                   # R2 / R1 = 16.0 cancels the junction drift (TC bench, typical: 15.9 and 16.1 tilt it)
 R3_TOP, R3_TAPS = 176, 16      # step 1/168 = 0.595 %, inside 0.587 % to 0.600 %
 
 # Device cards
@@ -29,20 +27,6 @@ def chain(name, top, bottom, units, taps=None):
         lower = bottom if index == units - 1 else taps.get(above - 1, f"{name}_{above - 1}")
         lines.append(f"X{name}_{index + 1} {upper} {lower} VSS {RUNIT}")
     return lines
-
-
-def ladder(name, top, bottom, units, groups=()):
-    """units identical rhigh in series, then for each m in groups a section of m units in parallel (1/m unit)."""
-    nodes = [top] + [f"{name}_{k}" for k in range(1, units + len(groups))] + [bottom]
-    lines = [f"X{name}_{k + 1} {nodes[k]} {nodes[k + 1]} VSS {RUNIT}" for k in range(units)]
-    for index, count in enumerate(groups):
-        upper, lower = nodes[units + index], nodes[units + index + 1]
-        lines += [f"X{name}_{units + index + 1}{chr(97 + j)} {upper} {lower} VSS {RUNIT}" for j in range(count)]
-    return lines
-
-
-def value(units, groups=()):
-    return units + sum(1 / count for count in groups)
 
 
 def devices(prefix, count, card):
@@ -80,13 +64,13 @@ def netlist():
         "* Q3 injection branch, P N times the Q1 area as 64 instances of Nx=8",
         *devices("Q3", 64, "F F E VSS npn13G2 Nx=8 selft=0"),
         "",
-        f"* R2B = {R2_UNITS} units, R2A = R2B / J = {value(*R2A_UNITS):.4g}, R2F = R2B / P = {value(*R2F_UNITS):.4g}",
-        *ladder("R2B", "B", "VSS", R2_UNITS),
-        *ladder("R2A", "A", "VSS", *R2A_UNITS),
-        *ladder("R2F", "F", "VSS", *R2F_UNITS),
+        f"* R2B = {R2_UNITS} units, R2A = R2B / J = {R2_UNITS // J}, R2F = R2B / P = {R2_UNITS // P}",
+        *chain("R2B", "B", "VSS", R2_UNITS),
+        *chain("R2A", "A", "VSS", R2_UNITS // J),
+        *chain("R2F", "F", "VSS", R2_UNITS // P),
         "",
-        f"* R1 = {value(*R1_UNITS):.4g} units, carries (1 + P) times the PTAT current",
-        *ladder("R1", "E", "VSS", *R1_UNITS),
+        f"* R1 = {R1_UNITS} units, carries (1 + P) times the PTAT current",
+        *chain("R1", "E", "VSS", R1_UNITS),
         "",
         f"* R3 string, {R3_TOP} units; code k taps {R3_TOP} - k units, so code 1000 sits at {R3_TOP - 8}",
         *chain("R3", "T0", "VSS", R3_TOP, taps),

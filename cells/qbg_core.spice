@@ -186,554 +186,554 @@ XQ3_63 F F E VSS npn13G2 Nx=8 selft=0
 XQ3_64 F F E VSS npn13G2 Nx=8 selft=0
 
 * R2B = 288 units, R2A = R2B / J = 96, R2F = R2B / P = 144
-XR2B_1 B R2B_1 VSS rhigh w=3u l=8u
-XR2B_2 R2B_1 R2B_2 VSS rhigh w=3u l=8u
-XR2B_3 R2B_2 R2B_3 VSS rhigh w=3u l=8u
-XR2B_4 R2B_3 R2B_4 VSS rhigh w=3u l=8u
-XR2B_5 R2B_4 R2B_5 VSS rhigh w=3u l=8u
-XR2B_6 R2B_5 R2B_6 VSS rhigh w=3u l=8u
-XR2B_7 R2B_6 R2B_7 VSS rhigh w=3u l=8u
-XR2B_8 R2B_7 R2B_8 VSS rhigh w=3u l=8u
-XR2B_9 R2B_8 R2B_9 VSS rhigh w=3u l=8u
-XR2B_10 R2B_9 R2B_10 VSS rhigh w=3u l=8u
-XR2B_11 R2B_10 R2B_11 VSS rhigh w=3u l=8u
-XR2B_12 R2B_11 R2B_12 VSS rhigh w=3u l=8u
-XR2B_13 R2B_12 R2B_13 VSS rhigh w=3u l=8u
-XR2B_14 R2B_13 R2B_14 VSS rhigh w=3u l=8u
-XR2B_15 R2B_14 R2B_15 VSS rhigh w=3u l=8u
-XR2B_16 R2B_15 R2B_16 VSS rhigh w=3u l=8u
-XR2B_17 R2B_16 R2B_17 VSS rhigh w=3u l=8u
-XR2B_18 R2B_17 R2B_18 VSS rhigh w=3u l=8u
-XR2B_19 R2B_18 R2B_19 VSS rhigh w=3u l=8u
-XR2B_20 R2B_19 R2B_20 VSS rhigh w=3u l=8u
-XR2B_21 R2B_20 R2B_21 VSS rhigh w=3u l=8u
-XR2B_22 R2B_21 R2B_22 VSS rhigh w=3u l=8u
-XR2B_23 R2B_22 R2B_23 VSS rhigh w=3u l=8u
-XR2B_24 R2B_23 R2B_24 VSS rhigh w=3u l=8u
-XR2B_25 R2B_24 R2B_25 VSS rhigh w=3u l=8u
-XR2B_26 R2B_25 R2B_26 VSS rhigh w=3u l=8u
-XR2B_27 R2B_26 R2B_27 VSS rhigh w=3u l=8u
-XR2B_28 R2B_27 R2B_28 VSS rhigh w=3u l=8u
-XR2B_29 R2B_28 R2B_29 VSS rhigh w=3u l=8u
-XR2B_30 R2B_29 R2B_30 VSS rhigh w=3u l=8u
-XR2B_31 R2B_30 R2B_31 VSS rhigh w=3u l=8u
-XR2B_32 R2B_31 R2B_32 VSS rhigh w=3u l=8u
-XR2B_33 R2B_32 R2B_33 VSS rhigh w=3u l=8u
-XR2B_34 R2B_33 R2B_34 VSS rhigh w=3u l=8u
-XR2B_35 R2B_34 R2B_35 VSS rhigh w=3u l=8u
-XR2B_36 R2B_35 R2B_36 VSS rhigh w=3u l=8u
-XR2B_37 R2B_36 R2B_37 VSS rhigh w=3u l=8u
-XR2B_38 R2B_37 R2B_38 VSS rhigh w=3u l=8u
-XR2B_39 R2B_38 R2B_39 VSS rhigh w=3u l=8u
-XR2B_40 R2B_39 R2B_40 VSS rhigh w=3u l=8u
-XR2B_41 R2B_40 R2B_41 VSS rhigh w=3u l=8u
-XR2B_42 R2B_41 R2B_42 VSS rhigh w=3u l=8u
-XR2B_43 R2B_42 R2B_43 VSS rhigh w=3u l=8u
-XR2B_44 R2B_43 R2B_44 VSS rhigh w=3u l=8u
-XR2B_45 R2B_44 R2B_45 VSS rhigh w=3u l=8u
-XR2B_46 R2B_45 R2B_46 VSS rhigh w=3u l=8u
-XR2B_47 R2B_46 R2B_47 VSS rhigh w=3u l=8u
-XR2B_48 R2B_47 R2B_48 VSS rhigh w=3u l=8u
-XR2B_49 R2B_48 R2B_49 VSS rhigh w=3u l=8u
-XR2B_50 R2B_49 R2B_50 VSS rhigh w=3u l=8u
-XR2B_51 R2B_50 R2B_51 VSS rhigh w=3u l=8u
-XR2B_52 R2B_51 R2B_52 VSS rhigh w=3u l=8u
-XR2B_53 R2B_52 R2B_53 VSS rhigh w=3u l=8u
-XR2B_54 R2B_53 R2B_54 VSS rhigh w=3u l=8u
-XR2B_55 R2B_54 R2B_55 VSS rhigh w=3u l=8u
-XR2B_56 R2B_55 R2B_56 VSS rhigh w=3u l=8u
-XR2B_57 R2B_56 R2B_57 VSS rhigh w=3u l=8u
-XR2B_58 R2B_57 R2B_58 VSS rhigh w=3u l=8u
-XR2B_59 R2B_58 R2B_59 VSS rhigh w=3u l=8u
-XR2B_60 R2B_59 R2B_60 VSS rhigh w=3u l=8u
-XR2B_61 R2B_60 R2B_61 VSS rhigh w=3u l=8u
-XR2B_62 R2B_61 R2B_62 VSS rhigh w=3u l=8u
-XR2B_63 R2B_62 R2B_63 VSS rhigh w=3u l=8u
-XR2B_64 R2B_63 R2B_64 VSS rhigh w=3u l=8u
-XR2B_65 R2B_64 R2B_65 VSS rhigh w=3u l=8u
-XR2B_66 R2B_65 R2B_66 VSS rhigh w=3u l=8u
-XR2B_67 R2B_66 R2B_67 VSS rhigh w=3u l=8u
-XR2B_68 R2B_67 R2B_68 VSS rhigh w=3u l=8u
-XR2B_69 R2B_68 R2B_69 VSS rhigh w=3u l=8u
-XR2B_70 R2B_69 R2B_70 VSS rhigh w=3u l=8u
-XR2B_71 R2B_70 R2B_71 VSS rhigh w=3u l=8u
-XR2B_72 R2B_71 R2B_72 VSS rhigh w=3u l=8u
-XR2B_73 R2B_72 R2B_73 VSS rhigh w=3u l=8u
-XR2B_74 R2B_73 R2B_74 VSS rhigh w=3u l=8u
-XR2B_75 R2B_74 R2B_75 VSS rhigh w=3u l=8u
-XR2B_76 R2B_75 R2B_76 VSS rhigh w=3u l=8u
-XR2B_77 R2B_76 R2B_77 VSS rhigh w=3u l=8u
-XR2B_78 R2B_77 R2B_78 VSS rhigh w=3u l=8u
-XR2B_79 R2B_78 R2B_79 VSS rhigh w=3u l=8u
-XR2B_80 R2B_79 R2B_80 VSS rhigh w=3u l=8u
-XR2B_81 R2B_80 R2B_81 VSS rhigh w=3u l=8u
-XR2B_82 R2B_81 R2B_82 VSS rhigh w=3u l=8u
-XR2B_83 R2B_82 R2B_83 VSS rhigh w=3u l=8u
-XR2B_84 R2B_83 R2B_84 VSS rhigh w=3u l=8u
-XR2B_85 R2B_84 R2B_85 VSS rhigh w=3u l=8u
-XR2B_86 R2B_85 R2B_86 VSS rhigh w=3u l=8u
-XR2B_87 R2B_86 R2B_87 VSS rhigh w=3u l=8u
-XR2B_88 R2B_87 R2B_88 VSS rhigh w=3u l=8u
-XR2B_89 R2B_88 R2B_89 VSS rhigh w=3u l=8u
-XR2B_90 R2B_89 R2B_90 VSS rhigh w=3u l=8u
-XR2B_91 R2B_90 R2B_91 VSS rhigh w=3u l=8u
-XR2B_92 R2B_91 R2B_92 VSS rhigh w=3u l=8u
-XR2B_93 R2B_92 R2B_93 VSS rhigh w=3u l=8u
-XR2B_94 R2B_93 R2B_94 VSS rhigh w=3u l=8u
-XR2B_95 R2B_94 R2B_95 VSS rhigh w=3u l=8u
-XR2B_96 R2B_95 R2B_96 VSS rhigh w=3u l=8u
-XR2B_97 R2B_96 R2B_97 VSS rhigh w=3u l=8u
-XR2B_98 R2B_97 R2B_98 VSS rhigh w=3u l=8u
-XR2B_99 R2B_98 R2B_99 VSS rhigh w=3u l=8u
-XR2B_100 R2B_99 R2B_100 VSS rhigh w=3u l=8u
-XR2B_101 R2B_100 R2B_101 VSS rhigh w=3u l=8u
-XR2B_102 R2B_101 R2B_102 VSS rhigh w=3u l=8u
-XR2B_103 R2B_102 R2B_103 VSS rhigh w=3u l=8u
-XR2B_104 R2B_103 R2B_104 VSS rhigh w=3u l=8u
-XR2B_105 R2B_104 R2B_105 VSS rhigh w=3u l=8u
-XR2B_106 R2B_105 R2B_106 VSS rhigh w=3u l=8u
-XR2B_107 R2B_106 R2B_107 VSS rhigh w=3u l=8u
-XR2B_108 R2B_107 R2B_108 VSS rhigh w=3u l=8u
-XR2B_109 R2B_108 R2B_109 VSS rhigh w=3u l=8u
-XR2B_110 R2B_109 R2B_110 VSS rhigh w=3u l=8u
-XR2B_111 R2B_110 R2B_111 VSS rhigh w=3u l=8u
-XR2B_112 R2B_111 R2B_112 VSS rhigh w=3u l=8u
-XR2B_113 R2B_112 R2B_113 VSS rhigh w=3u l=8u
-XR2B_114 R2B_113 R2B_114 VSS rhigh w=3u l=8u
-XR2B_115 R2B_114 R2B_115 VSS rhigh w=3u l=8u
-XR2B_116 R2B_115 R2B_116 VSS rhigh w=3u l=8u
-XR2B_117 R2B_116 R2B_117 VSS rhigh w=3u l=8u
-XR2B_118 R2B_117 R2B_118 VSS rhigh w=3u l=8u
-XR2B_119 R2B_118 R2B_119 VSS rhigh w=3u l=8u
-XR2B_120 R2B_119 R2B_120 VSS rhigh w=3u l=8u
-XR2B_121 R2B_120 R2B_121 VSS rhigh w=3u l=8u
-XR2B_122 R2B_121 R2B_122 VSS rhigh w=3u l=8u
-XR2B_123 R2B_122 R2B_123 VSS rhigh w=3u l=8u
-XR2B_124 R2B_123 R2B_124 VSS rhigh w=3u l=8u
-XR2B_125 R2B_124 R2B_125 VSS rhigh w=3u l=8u
-XR2B_126 R2B_125 R2B_126 VSS rhigh w=3u l=8u
-XR2B_127 R2B_126 R2B_127 VSS rhigh w=3u l=8u
-XR2B_128 R2B_127 R2B_128 VSS rhigh w=3u l=8u
-XR2B_129 R2B_128 R2B_129 VSS rhigh w=3u l=8u
-XR2B_130 R2B_129 R2B_130 VSS rhigh w=3u l=8u
-XR2B_131 R2B_130 R2B_131 VSS rhigh w=3u l=8u
-XR2B_132 R2B_131 R2B_132 VSS rhigh w=3u l=8u
-XR2B_133 R2B_132 R2B_133 VSS rhigh w=3u l=8u
-XR2B_134 R2B_133 R2B_134 VSS rhigh w=3u l=8u
-XR2B_135 R2B_134 R2B_135 VSS rhigh w=3u l=8u
-XR2B_136 R2B_135 R2B_136 VSS rhigh w=3u l=8u
-XR2B_137 R2B_136 R2B_137 VSS rhigh w=3u l=8u
-XR2B_138 R2B_137 R2B_138 VSS rhigh w=3u l=8u
-XR2B_139 R2B_138 R2B_139 VSS rhigh w=3u l=8u
-XR2B_140 R2B_139 R2B_140 VSS rhigh w=3u l=8u
-XR2B_141 R2B_140 R2B_141 VSS rhigh w=3u l=8u
-XR2B_142 R2B_141 R2B_142 VSS rhigh w=3u l=8u
-XR2B_143 R2B_142 R2B_143 VSS rhigh w=3u l=8u
-XR2B_144 R2B_143 R2B_144 VSS rhigh w=3u l=8u
-XR2B_145 R2B_144 R2B_145 VSS rhigh w=3u l=8u
-XR2B_146 R2B_145 R2B_146 VSS rhigh w=3u l=8u
-XR2B_147 R2B_146 R2B_147 VSS rhigh w=3u l=8u
-XR2B_148 R2B_147 R2B_148 VSS rhigh w=3u l=8u
-XR2B_149 R2B_148 R2B_149 VSS rhigh w=3u l=8u
-XR2B_150 R2B_149 R2B_150 VSS rhigh w=3u l=8u
-XR2B_151 R2B_150 R2B_151 VSS rhigh w=3u l=8u
-XR2B_152 R2B_151 R2B_152 VSS rhigh w=3u l=8u
-XR2B_153 R2B_152 R2B_153 VSS rhigh w=3u l=8u
-XR2B_154 R2B_153 R2B_154 VSS rhigh w=3u l=8u
-XR2B_155 R2B_154 R2B_155 VSS rhigh w=3u l=8u
-XR2B_156 R2B_155 R2B_156 VSS rhigh w=3u l=8u
-XR2B_157 R2B_156 R2B_157 VSS rhigh w=3u l=8u
-XR2B_158 R2B_157 R2B_158 VSS rhigh w=3u l=8u
-XR2B_159 R2B_158 R2B_159 VSS rhigh w=3u l=8u
-XR2B_160 R2B_159 R2B_160 VSS rhigh w=3u l=8u
-XR2B_161 R2B_160 R2B_161 VSS rhigh w=3u l=8u
-XR2B_162 R2B_161 R2B_162 VSS rhigh w=3u l=8u
-XR2B_163 R2B_162 R2B_163 VSS rhigh w=3u l=8u
-XR2B_164 R2B_163 R2B_164 VSS rhigh w=3u l=8u
-XR2B_165 R2B_164 R2B_165 VSS rhigh w=3u l=8u
-XR2B_166 R2B_165 R2B_166 VSS rhigh w=3u l=8u
-XR2B_167 R2B_166 R2B_167 VSS rhigh w=3u l=8u
-XR2B_168 R2B_167 R2B_168 VSS rhigh w=3u l=8u
-XR2B_169 R2B_168 R2B_169 VSS rhigh w=3u l=8u
-XR2B_170 R2B_169 R2B_170 VSS rhigh w=3u l=8u
-XR2B_171 R2B_170 R2B_171 VSS rhigh w=3u l=8u
-XR2B_172 R2B_171 R2B_172 VSS rhigh w=3u l=8u
-XR2B_173 R2B_172 R2B_173 VSS rhigh w=3u l=8u
-XR2B_174 R2B_173 R2B_174 VSS rhigh w=3u l=8u
-XR2B_175 R2B_174 R2B_175 VSS rhigh w=3u l=8u
-XR2B_176 R2B_175 R2B_176 VSS rhigh w=3u l=8u
-XR2B_177 R2B_176 R2B_177 VSS rhigh w=3u l=8u
-XR2B_178 R2B_177 R2B_178 VSS rhigh w=3u l=8u
-XR2B_179 R2B_178 R2B_179 VSS rhigh w=3u l=8u
-XR2B_180 R2B_179 R2B_180 VSS rhigh w=3u l=8u
-XR2B_181 R2B_180 R2B_181 VSS rhigh w=3u l=8u
-XR2B_182 R2B_181 R2B_182 VSS rhigh w=3u l=8u
-XR2B_183 R2B_182 R2B_183 VSS rhigh w=3u l=8u
-XR2B_184 R2B_183 R2B_184 VSS rhigh w=3u l=8u
-XR2B_185 R2B_184 R2B_185 VSS rhigh w=3u l=8u
-XR2B_186 R2B_185 R2B_186 VSS rhigh w=3u l=8u
-XR2B_187 R2B_186 R2B_187 VSS rhigh w=3u l=8u
-XR2B_188 R2B_187 R2B_188 VSS rhigh w=3u l=8u
-XR2B_189 R2B_188 R2B_189 VSS rhigh w=3u l=8u
-XR2B_190 R2B_189 R2B_190 VSS rhigh w=3u l=8u
-XR2B_191 R2B_190 R2B_191 VSS rhigh w=3u l=8u
-XR2B_192 R2B_191 R2B_192 VSS rhigh w=3u l=8u
-XR2B_193 R2B_192 R2B_193 VSS rhigh w=3u l=8u
-XR2B_194 R2B_193 R2B_194 VSS rhigh w=3u l=8u
-XR2B_195 R2B_194 R2B_195 VSS rhigh w=3u l=8u
-XR2B_196 R2B_195 R2B_196 VSS rhigh w=3u l=8u
-XR2B_197 R2B_196 R2B_197 VSS rhigh w=3u l=8u
-XR2B_198 R2B_197 R2B_198 VSS rhigh w=3u l=8u
-XR2B_199 R2B_198 R2B_199 VSS rhigh w=3u l=8u
-XR2B_200 R2B_199 R2B_200 VSS rhigh w=3u l=8u
-XR2B_201 R2B_200 R2B_201 VSS rhigh w=3u l=8u
-XR2B_202 R2B_201 R2B_202 VSS rhigh w=3u l=8u
-XR2B_203 R2B_202 R2B_203 VSS rhigh w=3u l=8u
-XR2B_204 R2B_203 R2B_204 VSS rhigh w=3u l=8u
-XR2B_205 R2B_204 R2B_205 VSS rhigh w=3u l=8u
-XR2B_206 R2B_205 R2B_206 VSS rhigh w=3u l=8u
-XR2B_207 R2B_206 R2B_207 VSS rhigh w=3u l=8u
-XR2B_208 R2B_207 R2B_208 VSS rhigh w=3u l=8u
-XR2B_209 R2B_208 R2B_209 VSS rhigh w=3u l=8u
-XR2B_210 R2B_209 R2B_210 VSS rhigh w=3u l=8u
-XR2B_211 R2B_210 R2B_211 VSS rhigh w=3u l=8u
-XR2B_212 R2B_211 R2B_212 VSS rhigh w=3u l=8u
-XR2B_213 R2B_212 R2B_213 VSS rhigh w=3u l=8u
-XR2B_214 R2B_213 R2B_214 VSS rhigh w=3u l=8u
-XR2B_215 R2B_214 R2B_215 VSS rhigh w=3u l=8u
-XR2B_216 R2B_215 R2B_216 VSS rhigh w=3u l=8u
-XR2B_217 R2B_216 R2B_217 VSS rhigh w=3u l=8u
-XR2B_218 R2B_217 R2B_218 VSS rhigh w=3u l=8u
-XR2B_219 R2B_218 R2B_219 VSS rhigh w=3u l=8u
-XR2B_220 R2B_219 R2B_220 VSS rhigh w=3u l=8u
-XR2B_221 R2B_220 R2B_221 VSS rhigh w=3u l=8u
-XR2B_222 R2B_221 R2B_222 VSS rhigh w=3u l=8u
-XR2B_223 R2B_222 R2B_223 VSS rhigh w=3u l=8u
-XR2B_224 R2B_223 R2B_224 VSS rhigh w=3u l=8u
-XR2B_225 R2B_224 R2B_225 VSS rhigh w=3u l=8u
-XR2B_226 R2B_225 R2B_226 VSS rhigh w=3u l=8u
-XR2B_227 R2B_226 R2B_227 VSS rhigh w=3u l=8u
-XR2B_228 R2B_227 R2B_228 VSS rhigh w=3u l=8u
-XR2B_229 R2B_228 R2B_229 VSS rhigh w=3u l=8u
-XR2B_230 R2B_229 R2B_230 VSS rhigh w=3u l=8u
-XR2B_231 R2B_230 R2B_231 VSS rhigh w=3u l=8u
-XR2B_232 R2B_231 R2B_232 VSS rhigh w=3u l=8u
-XR2B_233 R2B_232 R2B_233 VSS rhigh w=3u l=8u
-XR2B_234 R2B_233 R2B_234 VSS rhigh w=3u l=8u
-XR2B_235 R2B_234 R2B_235 VSS rhigh w=3u l=8u
-XR2B_236 R2B_235 R2B_236 VSS rhigh w=3u l=8u
-XR2B_237 R2B_236 R2B_237 VSS rhigh w=3u l=8u
-XR2B_238 R2B_237 R2B_238 VSS rhigh w=3u l=8u
-XR2B_239 R2B_238 R2B_239 VSS rhigh w=3u l=8u
-XR2B_240 R2B_239 R2B_240 VSS rhigh w=3u l=8u
-XR2B_241 R2B_240 R2B_241 VSS rhigh w=3u l=8u
-XR2B_242 R2B_241 R2B_242 VSS rhigh w=3u l=8u
-XR2B_243 R2B_242 R2B_243 VSS rhigh w=3u l=8u
-XR2B_244 R2B_243 R2B_244 VSS rhigh w=3u l=8u
-XR2B_245 R2B_244 R2B_245 VSS rhigh w=3u l=8u
-XR2B_246 R2B_245 R2B_246 VSS rhigh w=3u l=8u
-XR2B_247 R2B_246 R2B_247 VSS rhigh w=3u l=8u
-XR2B_248 R2B_247 R2B_248 VSS rhigh w=3u l=8u
-XR2B_249 R2B_248 R2B_249 VSS rhigh w=3u l=8u
-XR2B_250 R2B_249 R2B_250 VSS rhigh w=3u l=8u
-XR2B_251 R2B_250 R2B_251 VSS rhigh w=3u l=8u
-XR2B_252 R2B_251 R2B_252 VSS rhigh w=3u l=8u
-XR2B_253 R2B_252 R2B_253 VSS rhigh w=3u l=8u
-XR2B_254 R2B_253 R2B_254 VSS rhigh w=3u l=8u
-XR2B_255 R2B_254 R2B_255 VSS rhigh w=3u l=8u
-XR2B_256 R2B_255 R2B_256 VSS rhigh w=3u l=8u
-XR2B_257 R2B_256 R2B_257 VSS rhigh w=3u l=8u
-XR2B_258 R2B_257 R2B_258 VSS rhigh w=3u l=8u
-XR2B_259 R2B_258 R2B_259 VSS rhigh w=3u l=8u
-XR2B_260 R2B_259 R2B_260 VSS rhigh w=3u l=8u
-XR2B_261 R2B_260 R2B_261 VSS rhigh w=3u l=8u
-XR2B_262 R2B_261 R2B_262 VSS rhigh w=3u l=8u
-XR2B_263 R2B_262 R2B_263 VSS rhigh w=3u l=8u
-XR2B_264 R2B_263 R2B_264 VSS rhigh w=3u l=8u
-XR2B_265 R2B_264 R2B_265 VSS rhigh w=3u l=8u
-XR2B_266 R2B_265 R2B_266 VSS rhigh w=3u l=8u
-XR2B_267 R2B_266 R2B_267 VSS rhigh w=3u l=8u
-XR2B_268 R2B_267 R2B_268 VSS rhigh w=3u l=8u
-XR2B_269 R2B_268 R2B_269 VSS rhigh w=3u l=8u
-XR2B_270 R2B_269 R2B_270 VSS rhigh w=3u l=8u
-XR2B_271 R2B_270 R2B_271 VSS rhigh w=3u l=8u
-XR2B_272 R2B_271 R2B_272 VSS rhigh w=3u l=8u
-XR2B_273 R2B_272 R2B_273 VSS rhigh w=3u l=8u
-XR2B_274 R2B_273 R2B_274 VSS rhigh w=3u l=8u
-XR2B_275 R2B_274 R2B_275 VSS rhigh w=3u l=8u
-XR2B_276 R2B_275 R2B_276 VSS rhigh w=3u l=8u
-XR2B_277 R2B_276 R2B_277 VSS rhigh w=3u l=8u
-XR2B_278 R2B_277 R2B_278 VSS rhigh w=3u l=8u
-XR2B_279 R2B_278 R2B_279 VSS rhigh w=3u l=8u
-XR2B_280 R2B_279 R2B_280 VSS rhigh w=3u l=8u
-XR2B_281 R2B_280 R2B_281 VSS rhigh w=3u l=8u
-XR2B_282 R2B_281 R2B_282 VSS rhigh w=3u l=8u
-XR2B_283 R2B_282 R2B_283 VSS rhigh w=3u l=8u
-XR2B_284 R2B_283 R2B_284 VSS rhigh w=3u l=8u
-XR2B_285 R2B_284 R2B_285 VSS rhigh w=3u l=8u
-XR2B_286 R2B_285 R2B_286 VSS rhigh w=3u l=8u
-XR2B_287 R2B_286 R2B_287 VSS rhigh w=3u l=8u
-XR2B_288 R2B_287 VSS VSS rhigh w=3u l=8u
-XR2A_1 A R2A_1 VSS rhigh w=3u l=8u
-XR2A_2 R2A_1 R2A_2 VSS rhigh w=3u l=8u
-XR2A_3 R2A_2 R2A_3 VSS rhigh w=3u l=8u
-XR2A_4 R2A_3 R2A_4 VSS rhigh w=3u l=8u
-XR2A_5 R2A_4 R2A_5 VSS rhigh w=3u l=8u
-XR2A_6 R2A_5 R2A_6 VSS rhigh w=3u l=8u
-XR2A_7 R2A_6 R2A_7 VSS rhigh w=3u l=8u
-XR2A_8 R2A_7 R2A_8 VSS rhigh w=3u l=8u
-XR2A_9 R2A_8 R2A_9 VSS rhigh w=3u l=8u
-XR2A_10 R2A_9 R2A_10 VSS rhigh w=3u l=8u
-XR2A_11 R2A_10 R2A_11 VSS rhigh w=3u l=8u
-XR2A_12 R2A_11 R2A_12 VSS rhigh w=3u l=8u
-XR2A_13 R2A_12 R2A_13 VSS rhigh w=3u l=8u
-XR2A_14 R2A_13 R2A_14 VSS rhigh w=3u l=8u
-XR2A_15 R2A_14 R2A_15 VSS rhigh w=3u l=8u
-XR2A_16 R2A_15 R2A_16 VSS rhigh w=3u l=8u
-XR2A_17 R2A_16 R2A_17 VSS rhigh w=3u l=8u
-XR2A_18 R2A_17 R2A_18 VSS rhigh w=3u l=8u
-XR2A_19 R2A_18 R2A_19 VSS rhigh w=3u l=8u
-XR2A_20 R2A_19 R2A_20 VSS rhigh w=3u l=8u
-XR2A_21 R2A_20 R2A_21 VSS rhigh w=3u l=8u
-XR2A_22 R2A_21 R2A_22 VSS rhigh w=3u l=8u
-XR2A_23 R2A_22 R2A_23 VSS rhigh w=3u l=8u
-XR2A_24 R2A_23 R2A_24 VSS rhigh w=3u l=8u
-XR2A_25 R2A_24 R2A_25 VSS rhigh w=3u l=8u
-XR2A_26 R2A_25 R2A_26 VSS rhigh w=3u l=8u
-XR2A_27 R2A_26 R2A_27 VSS rhigh w=3u l=8u
-XR2A_28 R2A_27 R2A_28 VSS rhigh w=3u l=8u
-XR2A_29 R2A_28 R2A_29 VSS rhigh w=3u l=8u
-XR2A_30 R2A_29 R2A_30 VSS rhigh w=3u l=8u
-XR2A_31 R2A_30 R2A_31 VSS rhigh w=3u l=8u
-XR2A_32 R2A_31 R2A_32 VSS rhigh w=3u l=8u
-XR2A_33 R2A_32 R2A_33 VSS rhigh w=3u l=8u
-XR2A_34 R2A_33 R2A_34 VSS rhigh w=3u l=8u
-XR2A_35 R2A_34 R2A_35 VSS rhigh w=3u l=8u
-XR2A_36 R2A_35 R2A_36 VSS rhigh w=3u l=8u
-XR2A_37 R2A_36 R2A_37 VSS rhigh w=3u l=8u
-XR2A_38 R2A_37 R2A_38 VSS rhigh w=3u l=8u
-XR2A_39 R2A_38 R2A_39 VSS rhigh w=3u l=8u
-XR2A_40 R2A_39 R2A_40 VSS rhigh w=3u l=8u
-XR2A_41 R2A_40 R2A_41 VSS rhigh w=3u l=8u
-XR2A_42 R2A_41 R2A_42 VSS rhigh w=3u l=8u
-XR2A_43 R2A_42 R2A_43 VSS rhigh w=3u l=8u
-XR2A_44 R2A_43 R2A_44 VSS rhigh w=3u l=8u
-XR2A_45 R2A_44 R2A_45 VSS rhigh w=3u l=8u
-XR2A_46 R2A_45 R2A_46 VSS rhigh w=3u l=8u
-XR2A_47 R2A_46 R2A_47 VSS rhigh w=3u l=8u
-XR2A_48 R2A_47 R2A_48 VSS rhigh w=3u l=8u
-XR2A_49 R2A_48 R2A_49 VSS rhigh w=3u l=8u
-XR2A_50 R2A_49 R2A_50 VSS rhigh w=3u l=8u
-XR2A_51 R2A_50 R2A_51 VSS rhigh w=3u l=8u
-XR2A_52 R2A_51 R2A_52 VSS rhigh w=3u l=8u
-XR2A_53 R2A_52 R2A_53 VSS rhigh w=3u l=8u
-XR2A_54 R2A_53 R2A_54 VSS rhigh w=3u l=8u
-XR2A_55 R2A_54 R2A_55 VSS rhigh w=3u l=8u
-XR2A_56 R2A_55 R2A_56 VSS rhigh w=3u l=8u
-XR2A_57 R2A_56 R2A_57 VSS rhigh w=3u l=8u
-XR2A_58 R2A_57 R2A_58 VSS rhigh w=3u l=8u
-XR2A_59 R2A_58 R2A_59 VSS rhigh w=3u l=8u
-XR2A_60 R2A_59 R2A_60 VSS rhigh w=3u l=8u
-XR2A_61 R2A_60 R2A_61 VSS rhigh w=3u l=8u
-XR2A_62 R2A_61 R2A_62 VSS rhigh w=3u l=8u
-XR2A_63 R2A_62 R2A_63 VSS rhigh w=3u l=8u
-XR2A_64 R2A_63 R2A_64 VSS rhigh w=3u l=8u
-XR2A_65 R2A_64 R2A_65 VSS rhigh w=3u l=8u
-XR2A_66 R2A_65 R2A_66 VSS rhigh w=3u l=8u
-XR2A_67 R2A_66 R2A_67 VSS rhigh w=3u l=8u
-XR2A_68 R2A_67 R2A_68 VSS rhigh w=3u l=8u
-XR2A_69 R2A_68 R2A_69 VSS rhigh w=3u l=8u
-XR2A_70 R2A_69 R2A_70 VSS rhigh w=3u l=8u
-XR2A_71 R2A_70 R2A_71 VSS rhigh w=3u l=8u
-XR2A_72 R2A_71 R2A_72 VSS rhigh w=3u l=8u
-XR2A_73 R2A_72 R2A_73 VSS rhigh w=3u l=8u
-XR2A_74 R2A_73 R2A_74 VSS rhigh w=3u l=8u
-XR2A_75 R2A_74 R2A_75 VSS rhigh w=3u l=8u
-XR2A_76 R2A_75 R2A_76 VSS rhigh w=3u l=8u
-XR2A_77 R2A_76 R2A_77 VSS rhigh w=3u l=8u
-XR2A_78 R2A_77 R2A_78 VSS rhigh w=3u l=8u
-XR2A_79 R2A_78 R2A_79 VSS rhigh w=3u l=8u
-XR2A_80 R2A_79 R2A_80 VSS rhigh w=3u l=8u
-XR2A_81 R2A_80 R2A_81 VSS rhigh w=3u l=8u
-XR2A_82 R2A_81 R2A_82 VSS rhigh w=3u l=8u
-XR2A_83 R2A_82 R2A_83 VSS rhigh w=3u l=8u
-XR2A_84 R2A_83 R2A_84 VSS rhigh w=3u l=8u
-XR2A_85 R2A_84 R2A_85 VSS rhigh w=3u l=8u
-XR2A_86 R2A_85 R2A_86 VSS rhigh w=3u l=8u
-XR2A_87 R2A_86 R2A_87 VSS rhigh w=3u l=8u
-XR2A_88 R2A_87 R2A_88 VSS rhigh w=3u l=8u
-XR2A_89 R2A_88 R2A_89 VSS rhigh w=3u l=8u
-XR2A_90 R2A_89 R2A_90 VSS rhigh w=3u l=8u
-XR2A_91 R2A_90 R2A_91 VSS rhigh w=3u l=8u
-XR2A_92 R2A_91 R2A_92 VSS rhigh w=3u l=8u
-XR2A_93 R2A_92 R2A_93 VSS rhigh w=3u l=8u
-XR2A_94 R2A_93 R2A_94 VSS rhigh w=3u l=8u
-XR2A_95 R2A_94 R2A_95 VSS rhigh w=3u l=8u
-XR2A_96 R2A_95 VSS VSS rhigh w=3u l=8u
-XR2F_1 F R2F_1 VSS rhigh w=3u l=8u
-XR2F_2 R2F_1 R2F_2 VSS rhigh w=3u l=8u
-XR2F_3 R2F_2 R2F_3 VSS rhigh w=3u l=8u
-XR2F_4 R2F_3 R2F_4 VSS rhigh w=3u l=8u
-XR2F_5 R2F_4 R2F_5 VSS rhigh w=3u l=8u
-XR2F_6 R2F_5 R2F_6 VSS rhigh w=3u l=8u
-XR2F_7 R2F_6 R2F_7 VSS rhigh w=3u l=8u
-XR2F_8 R2F_7 R2F_8 VSS rhigh w=3u l=8u
-XR2F_9 R2F_8 R2F_9 VSS rhigh w=3u l=8u
-XR2F_10 R2F_9 R2F_10 VSS rhigh w=3u l=8u
-XR2F_11 R2F_10 R2F_11 VSS rhigh w=3u l=8u
-XR2F_12 R2F_11 R2F_12 VSS rhigh w=3u l=8u
-XR2F_13 R2F_12 R2F_13 VSS rhigh w=3u l=8u
-XR2F_14 R2F_13 R2F_14 VSS rhigh w=3u l=8u
-XR2F_15 R2F_14 R2F_15 VSS rhigh w=3u l=8u
-XR2F_16 R2F_15 R2F_16 VSS rhigh w=3u l=8u
-XR2F_17 R2F_16 R2F_17 VSS rhigh w=3u l=8u
-XR2F_18 R2F_17 R2F_18 VSS rhigh w=3u l=8u
-XR2F_19 R2F_18 R2F_19 VSS rhigh w=3u l=8u
-XR2F_20 R2F_19 R2F_20 VSS rhigh w=3u l=8u
-XR2F_21 R2F_20 R2F_21 VSS rhigh w=3u l=8u
-XR2F_22 R2F_21 R2F_22 VSS rhigh w=3u l=8u
-XR2F_23 R2F_22 R2F_23 VSS rhigh w=3u l=8u
-XR2F_24 R2F_23 R2F_24 VSS rhigh w=3u l=8u
-XR2F_25 R2F_24 R2F_25 VSS rhigh w=3u l=8u
-XR2F_26 R2F_25 R2F_26 VSS rhigh w=3u l=8u
-XR2F_27 R2F_26 R2F_27 VSS rhigh w=3u l=8u
-XR2F_28 R2F_27 R2F_28 VSS rhigh w=3u l=8u
-XR2F_29 R2F_28 R2F_29 VSS rhigh w=3u l=8u
-XR2F_30 R2F_29 R2F_30 VSS rhigh w=3u l=8u
-XR2F_31 R2F_30 R2F_31 VSS rhigh w=3u l=8u
-XR2F_32 R2F_31 R2F_32 VSS rhigh w=3u l=8u
-XR2F_33 R2F_32 R2F_33 VSS rhigh w=3u l=8u
-XR2F_34 R2F_33 R2F_34 VSS rhigh w=3u l=8u
-XR2F_35 R2F_34 R2F_35 VSS rhigh w=3u l=8u
-XR2F_36 R2F_35 R2F_36 VSS rhigh w=3u l=8u
-XR2F_37 R2F_36 R2F_37 VSS rhigh w=3u l=8u
-XR2F_38 R2F_37 R2F_38 VSS rhigh w=3u l=8u
-XR2F_39 R2F_38 R2F_39 VSS rhigh w=3u l=8u
-XR2F_40 R2F_39 R2F_40 VSS rhigh w=3u l=8u
-XR2F_41 R2F_40 R2F_41 VSS rhigh w=3u l=8u
-XR2F_42 R2F_41 R2F_42 VSS rhigh w=3u l=8u
-XR2F_43 R2F_42 R2F_43 VSS rhigh w=3u l=8u
-XR2F_44 R2F_43 R2F_44 VSS rhigh w=3u l=8u
-XR2F_45 R2F_44 R2F_45 VSS rhigh w=3u l=8u
-XR2F_46 R2F_45 R2F_46 VSS rhigh w=3u l=8u
-XR2F_47 R2F_46 R2F_47 VSS rhigh w=3u l=8u
-XR2F_48 R2F_47 R2F_48 VSS rhigh w=3u l=8u
-XR2F_49 R2F_48 R2F_49 VSS rhigh w=3u l=8u
-XR2F_50 R2F_49 R2F_50 VSS rhigh w=3u l=8u
-XR2F_51 R2F_50 R2F_51 VSS rhigh w=3u l=8u
-XR2F_52 R2F_51 R2F_52 VSS rhigh w=3u l=8u
-XR2F_53 R2F_52 R2F_53 VSS rhigh w=3u l=8u
-XR2F_54 R2F_53 R2F_54 VSS rhigh w=3u l=8u
-XR2F_55 R2F_54 R2F_55 VSS rhigh w=3u l=8u
-XR2F_56 R2F_55 R2F_56 VSS rhigh w=3u l=8u
-XR2F_57 R2F_56 R2F_57 VSS rhigh w=3u l=8u
-XR2F_58 R2F_57 R2F_58 VSS rhigh w=3u l=8u
-XR2F_59 R2F_58 R2F_59 VSS rhigh w=3u l=8u
-XR2F_60 R2F_59 R2F_60 VSS rhigh w=3u l=8u
-XR2F_61 R2F_60 R2F_61 VSS rhigh w=3u l=8u
-XR2F_62 R2F_61 R2F_62 VSS rhigh w=3u l=8u
-XR2F_63 R2F_62 R2F_63 VSS rhigh w=3u l=8u
-XR2F_64 R2F_63 R2F_64 VSS rhigh w=3u l=8u
-XR2F_65 R2F_64 R2F_65 VSS rhigh w=3u l=8u
-XR2F_66 R2F_65 R2F_66 VSS rhigh w=3u l=8u
-XR2F_67 R2F_66 R2F_67 VSS rhigh w=3u l=8u
-XR2F_68 R2F_67 R2F_68 VSS rhigh w=3u l=8u
-XR2F_69 R2F_68 R2F_69 VSS rhigh w=3u l=8u
-XR2F_70 R2F_69 R2F_70 VSS rhigh w=3u l=8u
-XR2F_71 R2F_70 R2F_71 VSS rhigh w=3u l=8u
-XR2F_72 R2F_71 R2F_72 VSS rhigh w=3u l=8u
-XR2F_73 R2F_72 R2F_73 VSS rhigh w=3u l=8u
-XR2F_74 R2F_73 R2F_74 VSS rhigh w=3u l=8u
-XR2F_75 R2F_74 R2F_75 VSS rhigh w=3u l=8u
-XR2F_76 R2F_75 R2F_76 VSS rhigh w=3u l=8u
-XR2F_77 R2F_76 R2F_77 VSS rhigh w=3u l=8u
-XR2F_78 R2F_77 R2F_78 VSS rhigh w=3u l=8u
-XR2F_79 R2F_78 R2F_79 VSS rhigh w=3u l=8u
-XR2F_80 R2F_79 R2F_80 VSS rhigh w=3u l=8u
-XR2F_81 R2F_80 R2F_81 VSS rhigh w=3u l=8u
-XR2F_82 R2F_81 R2F_82 VSS rhigh w=3u l=8u
-XR2F_83 R2F_82 R2F_83 VSS rhigh w=3u l=8u
-XR2F_84 R2F_83 R2F_84 VSS rhigh w=3u l=8u
-XR2F_85 R2F_84 R2F_85 VSS rhigh w=3u l=8u
-XR2F_86 R2F_85 R2F_86 VSS rhigh w=3u l=8u
-XR2F_87 R2F_86 R2F_87 VSS rhigh w=3u l=8u
-XR2F_88 R2F_87 R2F_88 VSS rhigh w=3u l=8u
-XR2F_89 R2F_88 R2F_89 VSS rhigh w=3u l=8u
-XR2F_90 R2F_89 R2F_90 VSS rhigh w=3u l=8u
-XR2F_91 R2F_90 R2F_91 VSS rhigh w=3u l=8u
-XR2F_92 R2F_91 R2F_92 VSS rhigh w=3u l=8u
-XR2F_93 R2F_92 R2F_93 VSS rhigh w=3u l=8u
-XR2F_94 R2F_93 R2F_94 VSS rhigh w=3u l=8u
-XR2F_95 R2F_94 R2F_95 VSS rhigh w=3u l=8u
-XR2F_96 R2F_95 R2F_96 VSS rhigh w=3u l=8u
-XR2F_97 R2F_96 R2F_97 VSS rhigh w=3u l=8u
-XR2F_98 R2F_97 R2F_98 VSS rhigh w=3u l=8u
-XR2F_99 R2F_98 R2F_99 VSS rhigh w=3u l=8u
-XR2F_100 R2F_99 R2F_100 VSS rhigh w=3u l=8u
-XR2F_101 R2F_100 R2F_101 VSS rhigh w=3u l=8u
-XR2F_102 R2F_101 R2F_102 VSS rhigh w=3u l=8u
-XR2F_103 R2F_102 R2F_103 VSS rhigh w=3u l=8u
-XR2F_104 R2F_103 R2F_104 VSS rhigh w=3u l=8u
-XR2F_105 R2F_104 R2F_105 VSS rhigh w=3u l=8u
-XR2F_106 R2F_105 R2F_106 VSS rhigh w=3u l=8u
-XR2F_107 R2F_106 R2F_107 VSS rhigh w=3u l=8u
-XR2F_108 R2F_107 R2F_108 VSS rhigh w=3u l=8u
-XR2F_109 R2F_108 R2F_109 VSS rhigh w=3u l=8u
-XR2F_110 R2F_109 R2F_110 VSS rhigh w=3u l=8u
-XR2F_111 R2F_110 R2F_111 VSS rhigh w=3u l=8u
-XR2F_112 R2F_111 R2F_112 VSS rhigh w=3u l=8u
-XR2F_113 R2F_112 R2F_113 VSS rhigh w=3u l=8u
-XR2F_114 R2F_113 R2F_114 VSS rhigh w=3u l=8u
-XR2F_115 R2F_114 R2F_115 VSS rhigh w=3u l=8u
-XR2F_116 R2F_115 R2F_116 VSS rhigh w=3u l=8u
-XR2F_117 R2F_116 R2F_117 VSS rhigh w=3u l=8u
-XR2F_118 R2F_117 R2F_118 VSS rhigh w=3u l=8u
-XR2F_119 R2F_118 R2F_119 VSS rhigh w=3u l=8u
-XR2F_120 R2F_119 R2F_120 VSS rhigh w=3u l=8u
-XR2F_121 R2F_120 R2F_121 VSS rhigh w=3u l=8u
-XR2F_122 R2F_121 R2F_122 VSS rhigh w=3u l=8u
-XR2F_123 R2F_122 R2F_123 VSS rhigh w=3u l=8u
-XR2F_124 R2F_123 R2F_124 VSS rhigh w=3u l=8u
-XR2F_125 R2F_124 R2F_125 VSS rhigh w=3u l=8u
-XR2F_126 R2F_125 R2F_126 VSS rhigh w=3u l=8u
-XR2F_127 R2F_126 R2F_127 VSS rhigh w=3u l=8u
-XR2F_128 R2F_127 R2F_128 VSS rhigh w=3u l=8u
-XR2F_129 R2F_128 R2F_129 VSS rhigh w=3u l=8u
-XR2F_130 R2F_129 R2F_130 VSS rhigh w=3u l=8u
-XR2F_131 R2F_130 R2F_131 VSS rhigh w=3u l=8u
-XR2F_132 R2F_131 R2F_132 VSS rhigh w=3u l=8u
-XR2F_133 R2F_132 R2F_133 VSS rhigh w=3u l=8u
-XR2F_134 R2F_133 R2F_134 VSS rhigh w=3u l=8u
-XR2F_135 R2F_134 R2F_135 VSS rhigh w=3u l=8u
-XR2F_136 R2F_135 R2F_136 VSS rhigh w=3u l=8u
-XR2F_137 R2F_136 R2F_137 VSS rhigh w=3u l=8u
-XR2F_138 R2F_137 R2F_138 VSS rhigh w=3u l=8u
-XR2F_139 R2F_138 R2F_139 VSS rhigh w=3u l=8u
-XR2F_140 R2F_139 R2F_140 VSS rhigh w=3u l=8u
-XR2F_141 R2F_140 R2F_141 VSS rhigh w=3u l=8u
-XR2F_142 R2F_141 R2F_142 VSS rhigh w=3u l=8u
-XR2F_143 R2F_142 R2F_143 VSS rhigh w=3u l=8u
-XR2F_144 R2F_143 VSS VSS rhigh w=3u l=8u
+XR2B_1 B R2B_287 VSS rhigh w=3u l=8u
+XR2B_2 R2B_287 R2B_286 VSS rhigh w=3u l=8u
+XR2B_3 R2B_286 R2B_285 VSS rhigh w=3u l=8u
+XR2B_4 R2B_285 R2B_284 VSS rhigh w=3u l=8u
+XR2B_5 R2B_284 R2B_283 VSS rhigh w=3u l=8u
+XR2B_6 R2B_283 R2B_282 VSS rhigh w=3u l=8u
+XR2B_7 R2B_282 R2B_281 VSS rhigh w=3u l=8u
+XR2B_8 R2B_281 R2B_280 VSS rhigh w=3u l=8u
+XR2B_9 R2B_280 R2B_279 VSS rhigh w=3u l=8u
+XR2B_10 R2B_279 R2B_278 VSS rhigh w=3u l=8u
+XR2B_11 R2B_278 R2B_277 VSS rhigh w=3u l=8u
+XR2B_12 R2B_277 R2B_276 VSS rhigh w=3u l=8u
+XR2B_13 R2B_276 R2B_275 VSS rhigh w=3u l=8u
+XR2B_14 R2B_275 R2B_274 VSS rhigh w=3u l=8u
+XR2B_15 R2B_274 R2B_273 VSS rhigh w=3u l=8u
+XR2B_16 R2B_273 R2B_272 VSS rhigh w=3u l=8u
+XR2B_17 R2B_272 R2B_271 VSS rhigh w=3u l=8u
+XR2B_18 R2B_271 R2B_270 VSS rhigh w=3u l=8u
+XR2B_19 R2B_270 R2B_269 VSS rhigh w=3u l=8u
+XR2B_20 R2B_269 R2B_268 VSS rhigh w=3u l=8u
+XR2B_21 R2B_268 R2B_267 VSS rhigh w=3u l=8u
+XR2B_22 R2B_267 R2B_266 VSS rhigh w=3u l=8u
+XR2B_23 R2B_266 R2B_265 VSS rhigh w=3u l=8u
+XR2B_24 R2B_265 R2B_264 VSS rhigh w=3u l=8u
+XR2B_25 R2B_264 R2B_263 VSS rhigh w=3u l=8u
+XR2B_26 R2B_263 R2B_262 VSS rhigh w=3u l=8u
+XR2B_27 R2B_262 R2B_261 VSS rhigh w=3u l=8u
+XR2B_28 R2B_261 R2B_260 VSS rhigh w=3u l=8u
+XR2B_29 R2B_260 R2B_259 VSS rhigh w=3u l=8u
+XR2B_30 R2B_259 R2B_258 VSS rhigh w=3u l=8u
+XR2B_31 R2B_258 R2B_257 VSS rhigh w=3u l=8u
+XR2B_32 R2B_257 R2B_256 VSS rhigh w=3u l=8u
+XR2B_33 R2B_256 R2B_255 VSS rhigh w=3u l=8u
+XR2B_34 R2B_255 R2B_254 VSS rhigh w=3u l=8u
+XR2B_35 R2B_254 R2B_253 VSS rhigh w=3u l=8u
+XR2B_36 R2B_253 R2B_252 VSS rhigh w=3u l=8u
+XR2B_37 R2B_252 R2B_251 VSS rhigh w=3u l=8u
+XR2B_38 R2B_251 R2B_250 VSS rhigh w=3u l=8u
+XR2B_39 R2B_250 R2B_249 VSS rhigh w=3u l=8u
+XR2B_40 R2B_249 R2B_248 VSS rhigh w=3u l=8u
+XR2B_41 R2B_248 R2B_247 VSS rhigh w=3u l=8u
+XR2B_42 R2B_247 R2B_246 VSS rhigh w=3u l=8u
+XR2B_43 R2B_246 R2B_245 VSS rhigh w=3u l=8u
+XR2B_44 R2B_245 R2B_244 VSS rhigh w=3u l=8u
+XR2B_45 R2B_244 R2B_243 VSS rhigh w=3u l=8u
+XR2B_46 R2B_243 R2B_242 VSS rhigh w=3u l=8u
+XR2B_47 R2B_242 R2B_241 VSS rhigh w=3u l=8u
+XR2B_48 R2B_241 R2B_240 VSS rhigh w=3u l=8u
+XR2B_49 R2B_240 R2B_239 VSS rhigh w=3u l=8u
+XR2B_50 R2B_239 R2B_238 VSS rhigh w=3u l=8u
+XR2B_51 R2B_238 R2B_237 VSS rhigh w=3u l=8u
+XR2B_52 R2B_237 R2B_236 VSS rhigh w=3u l=8u
+XR2B_53 R2B_236 R2B_235 VSS rhigh w=3u l=8u
+XR2B_54 R2B_235 R2B_234 VSS rhigh w=3u l=8u
+XR2B_55 R2B_234 R2B_233 VSS rhigh w=3u l=8u
+XR2B_56 R2B_233 R2B_232 VSS rhigh w=3u l=8u
+XR2B_57 R2B_232 R2B_231 VSS rhigh w=3u l=8u
+XR2B_58 R2B_231 R2B_230 VSS rhigh w=3u l=8u
+XR2B_59 R2B_230 R2B_229 VSS rhigh w=3u l=8u
+XR2B_60 R2B_229 R2B_228 VSS rhigh w=3u l=8u
+XR2B_61 R2B_228 R2B_227 VSS rhigh w=3u l=8u
+XR2B_62 R2B_227 R2B_226 VSS rhigh w=3u l=8u
+XR2B_63 R2B_226 R2B_225 VSS rhigh w=3u l=8u
+XR2B_64 R2B_225 R2B_224 VSS rhigh w=3u l=8u
+XR2B_65 R2B_224 R2B_223 VSS rhigh w=3u l=8u
+XR2B_66 R2B_223 R2B_222 VSS rhigh w=3u l=8u
+XR2B_67 R2B_222 R2B_221 VSS rhigh w=3u l=8u
+XR2B_68 R2B_221 R2B_220 VSS rhigh w=3u l=8u
+XR2B_69 R2B_220 R2B_219 VSS rhigh w=3u l=8u
+XR2B_70 R2B_219 R2B_218 VSS rhigh w=3u l=8u
+XR2B_71 R2B_218 R2B_217 VSS rhigh w=3u l=8u
+XR2B_72 R2B_217 R2B_216 VSS rhigh w=3u l=8u
+XR2B_73 R2B_216 R2B_215 VSS rhigh w=3u l=8u
+XR2B_74 R2B_215 R2B_214 VSS rhigh w=3u l=8u
+XR2B_75 R2B_214 R2B_213 VSS rhigh w=3u l=8u
+XR2B_76 R2B_213 R2B_212 VSS rhigh w=3u l=8u
+XR2B_77 R2B_212 R2B_211 VSS rhigh w=3u l=8u
+XR2B_78 R2B_211 R2B_210 VSS rhigh w=3u l=8u
+XR2B_79 R2B_210 R2B_209 VSS rhigh w=3u l=8u
+XR2B_80 R2B_209 R2B_208 VSS rhigh w=3u l=8u
+XR2B_81 R2B_208 R2B_207 VSS rhigh w=3u l=8u
+XR2B_82 R2B_207 R2B_206 VSS rhigh w=3u l=8u
+XR2B_83 R2B_206 R2B_205 VSS rhigh w=3u l=8u
+XR2B_84 R2B_205 R2B_204 VSS rhigh w=3u l=8u
+XR2B_85 R2B_204 R2B_203 VSS rhigh w=3u l=8u
+XR2B_86 R2B_203 R2B_202 VSS rhigh w=3u l=8u
+XR2B_87 R2B_202 R2B_201 VSS rhigh w=3u l=8u
+XR2B_88 R2B_201 R2B_200 VSS rhigh w=3u l=8u
+XR2B_89 R2B_200 R2B_199 VSS rhigh w=3u l=8u
+XR2B_90 R2B_199 R2B_198 VSS rhigh w=3u l=8u
+XR2B_91 R2B_198 R2B_197 VSS rhigh w=3u l=8u
+XR2B_92 R2B_197 R2B_196 VSS rhigh w=3u l=8u
+XR2B_93 R2B_196 R2B_195 VSS rhigh w=3u l=8u
+XR2B_94 R2B_195 R2B_194 VSS rhigh w=3u l=8u
+XR2B_95 R2B_194 R2B_193 VSS rhigh w=3u l=8u
+XR2B_96 R2B_193 R2B_192 VSS rhigh w=3u l=8u
+XR2B_97 R2B_192 R2B_191 VSS rhigh w=3u l=8u
+XR2B_98 R2B_191 R2B_190 VSS rhigh w=3u l=8u
+XR2B_99 R2B_190 R2B_189 VSS rhigh w=3u l=8u
+XR2B_100 R2B_189 R2B_188 VSS rhigh w=3u l=8u
+XR2B_101 R2B_188 R2B_187 VSS rhigh w=3u l=8u
+XR2B_102 R2B_187 R2B_186 VSS rhigh w=3u l=8u
+XR2B_103 R2B_186 R2B_185 VSS rhigh w=3u l=8u
+XR2B_104 R2B_185 R2B_184 VSS rhigh w=3u l=8u
+XR2B_105 R2B_184 R2B_183 VSS rhigh w=3u l=8u
+XR2B_106 R2B_183 R2B_182 VSS rhigh w=3u l=8u
+XR2B_107 R2B_182 R2B_181 VSS rhigh w=3u l=8u
+XR2B_108 R2B_181 R2B_180 VSS rhigh w=3u l=8u
+XR2B_109 R2B_180 R2B_179 VSS rhigh w=3u l=8u
+XR2B_110 R2B_179 R2B_178 VSS rhigh w=3u l=8u
+XR2B_111 R2B_178 R2B_177 VSS rhigh w=3u l=8u
+XR2B_112 R2B_177 R2B_176 VSS rhigh w=3u l=8u
+XR2B_113 R2B_176 R2B_175 VSS rhigh w=3u l=8u
+XR2B_114 R2B_175 R2B_174 VSS rhigh w=3u l=8u
+XR2B_115 R2B_174 R2B_173 VSS rhigh w=3u l=8u
+XR2B_116 R2B_173 R2B_172 VSS rhigh w=3u l=8u
+XR2B_117 R2B_172 R2B_171 VSS rhigh w=3u l=8u
+XR2B_118 R2B_171 R2B_170 VSS rhigh w=3u l=8u
+XR2B_119 R2B_170 R2B_169 VSS rhigh w=3u l=8u
+XR2B_120 R2B_169 R2B_168 VSS rhigh w=3u l=8u
+XR2B_121 R2B_168 R2B_167 VSS rhigh w=3u l=8u
+XR2B_122 R2B_167 R2B_166 VSS rhigh w=3u l=8u
+XR2B_123 R2B_166 R2B_165 VSS rhigh w=3u l=8u
+XR2B_124 R2B_165 R2B_164 VSS rhigh w=3u l=8u
+XR2B_125 R2B_164 R2B_163 VSS rhigh w=3u l=8u
+XR2B_126 R2B_163 R2B_162 VSS rhigh w=3u l=8u
+XR2B_127 R2B_162 R2B_161 VSS rhigh w=3u l=8u
+XR2B_128 R2B_161 R2B_160 VSS rhigh w=3u l=8u
+XR2B_129 R2B_160 R2B_159 VSS rhigh w=3u l=8u
+XR2B_130 R2B_159 R2B_158 VSS rhigh w=3u l=8u
+XR2B_131 R2B_158 R2B_157 VSS rhigh w=3u l=8u
+XR2B_132 R2B_157 R2B_156 VSS rhigh w=3u l=8u
+XR2B_133 R2B_156 R2B_155 VSS rhigh w=3u l=8u
+XR2B_134 R2B_155 R2B_154 VSS rhigh w=3u l=8u
+XR2B_135 R2B_154 R2B_153 VSS rhigh w=3u l=8u
+XR2B_136 R2B_153 R2B_152 VSS rhigh w=3u l=8u
+XR2B_137 R2B_152 R2B_151 VSS rhigh w=3u l=8u
+XR2B_138 R2B_151 R2B_150 VSS rhigh w=3u l=8u
+XR2B_139 R2B_150 R2B_149 VSS rhigh w=3u l=8u
+XR2B_140 R2B_149 R2B_148 VSS rhigh w=3u l=8u
+XR2B_141 R2B_148 R2B_147 VSS rhigh w=3u l=8u
+XR2B_142 R2B_147 R2B_146 VSS rhigh w=3u l=8u
+XR2B_143 R2B_146 R2B_145 VSS rhigh w=3u l=8u
+XR2B_144 R2B_145 R2B_144 VSS rhigh w=3u l=8u
+XR2B_145 R2B_144 R2B_143 VSS rhigh w=3u l=8u
+XR2B_146 R2B_143 R2B_142 VSS rhigh w=3u l=8u
+XR2B_147 R2B_142 R2B_141 VSS rhigh w=3u l=8u
+XR2B_148 R2B_141 R2B_140 VSS rhigh w=3u l=8u
+XR2B_149 R2B_140 R2B_139 VSS rhigh w=3u l=8u
+XR2B_150 R2B_139 R2B_138 VSS rhigh w=3u l=8u
+XR2B_151 R2B_138 R2B_137 VSS rhigh w=3u l=8u
+XR2B_152 R2B_137 R2B_136 VSS rhigh w=3u l=8u
+XR2B_153 R2B_136 R2B_135 VSS rhigh w=3u l=8u
+XR2B_154 R2B_135 R2B_134 VSS rhigh w=3u l=8u
+XR2B_155 R2B_134 R2B_133 VSS rhigh w=3u l=8u
+XR2B_156 R2B_133 R2B_132 VSS rhigh w=3u l=8u
+XR2B_157 R2B_132 R2B_131 VSS rhigh w=3u l=8u
+XR2B_158 R2B_131 R2B_130 VSS rhigh w=3u l=8u
+XR2B_159 R2B_130 R2B_129 VSS rhigh w=3u l=8u
+XR2B_160 R2B_129 R2B_128 VSS rhigh w=3u l=8u
+XR2B_161 R2B_128 R2B_127 VSS rhigh w=3u l=8u
+XR2B_162 R2B_127 R2B_126 VSS rhigh w=3u l=8u
+XR2B_163 R2B_126 R2B_125 VSS rhigh w=3u l=8u
+XR2B_164 R2B_125 R2B_124 VSS rhigh w=3u l=8u
+XR2B_165 R2B_124 R2B_123 VSS rhigh w=3u l=8u
+XR2B_166 R2B_123 R2B_122 VSS rhigh w=3u l=8u
+XR2B_167 R2B_122 R2B_121 VSS rhigh w=3u l=8u
+XR2B_168 R2B_121 R2B_120 VSS rhigh w=3u l=8u
+XR2B_169 R2B_120 R2B_119 VSS rhigh w=3u l=8u
+XR2B_170 R2B_119 R2B_118 VSS rhigh w=3u l=8u
+XR2B_171 R2B_118 R2B_117 VSS rhigh w=3u l=8u
+XR2B_172 R2B_117 R2B_116 VSS rhigh w=3u l=8u
+XR2B_173 R2B_116 R2B_115 VSS rhigh w=3u l=8u
+XR2B_174 R2B_115 R2B_114 VSS rhigh w=3u l=8u
+XR2B_175 R2B_114 R2B_113 VSS rhigh w=3u l=8u
+XR2B_176 R2B_113 R2B_112 VSS rhigh w=3u l=8u
+XR2B_177 R2B_112 R2B_111 VSS rhigh w=3u l=8u
+XR2B_178 R2B_111 R2B_110 VSS rhigh w=3u l=8u
+XR2B_179 R2B_110 R2B_109 VSS rhigh w=3u l=8u
+XR2B_180 R2B_109 R2B_108 VSS rhigh w=3u l=8u
+XR2B_181 R2B_108 R2B_107 VSS rhigh w=3u l=8u
+XR2B_182 R2B_107 R2B_106 VSS rhigh w=3u l=8u
+XR2B_183 R2B_106 R2B_105 VSS rhigh w=3u l=8u
+XR2B_184 R2B_105 R2B_104 VSS rhigh w=3u l=8u
+XR2B_185 R2B_104 R2B_103 VSS rhigh w=3u l=8u
+XR2B_186 R2B_103 R2B_102 VSS rhigh w=3u l=8u
+XR2B_187 R2B_102 R2B_101 VSS rhigh w=3u l=8u
+XR2B_188 R2B_101 R2B_100 VSS rhigh w=3u l=8u
+XR2B_189 R2B_100 R2B_99 VSS rhigh w=3u l=8u
+XR2B_190 R2B_99 R2B_98 VSS rhigh w=3u l=8u
+XR2B_191 R2B_98 R2B_97 VSS rhigh w=3u l=8u
+XR2B_192 R2B_97 R2B_96 VSS rhigh w=3u l=8u
+XR2B_193 R2B_96 R2B_95 VSS rhigh w=3u l=8u
+XR2B_194 R2B_95 R2B_94 VSS rhigh w=3u l=8u
+XR2B_195 R2B_94 R2B_93 VSS rhigh w=3u l=8u
+XR2B_196 R2B_93 R2B_92 VSS rhigh w=3u l=8u
+XR2B_197 R2B_92 R2B_91 VSS rhigh w=3u l=8u
+XR2B_198 R2B_91 R2B_90 VSS rhigh w=3u l=8u
+XR2B_199 R2B_90 R2B_89 VSS rhigh w=3u l=8u
+XR2B_200 R2B_89 R2B_88 VSS rhigh w=3u l=8u
+XR2B_201 R2B_88 R2B_87 VSS rhigh w=3u l=8u
+XR2B_202 R2B_87 R2B_86 VSS rhigh w=3u l=8u
+XR2B_203 R2B_86 R2B_85 VSS rhigh w=3u l=8u
+XR2B_204 R2B_85 R2B_84 VSS rhigh w=3u l=8u
+XR2B_205 R2B_84 R2B_83 VSS rhigh w=3u l=8u
+XR2B_206 R2B_83 R2B_82 VSS rhigh w=3u l=8u
+XR2B_207 R2B_82 R2B_81 VSS rhigh w=3u l=8u
+XR2B_208 R2B_81 R2B_80 VSS rhigh w=3u l=8u
+XR2B_209 R2B_80 R2B_79 VSS rhigh w=3u l=8u
+XR2B_210 R2B_79 R2B_78 VSS rhigh w=3u l=8u
+XR2B_211 R2B_78 R2B_77 VSS rhigh w=3u l=8u
+XR2B_212 R2B_77 R2B_76 VSS rhigh w=3u l=8u
+XR2B_213 R2B_76 R2B_75 VSS rhigh w=3u l=8u
+XR2B_214 R2B_75 R2B_74 VSS rhigh w=3u l=8u
+XR2B_215 R2B_74 R2B_73 VSS rhigh w=3u l=8u
+XR2B_216 R2B_73 R2B_72 VSS rhigh w=3u l=8u
+XR2B_217 R2B_72 R2B_71 VSS rhigh w=3u l=8u
+XR2B_218 R2B_71 R2B_70 VSS rhigh w=3u l=8u
+XR2B_219 R2B_70 R2B_69 VSS rhigh w=3u l=8u
+XR2B_220 R2B_69 R2B_68 VSS rhigh w=3u l=8u
+XR2B_221 R2B_68 R2B_67 VSS rhigh w=3u l=8u
+XR2B_222 R2B_67 R2B_66 VSS rhigh w=3u l=8u
+XR2B_223 R2B_66 R2B_65 VSS rhigh w=3u l=8u
+XR2B_224 R2B_65 R2B_64 VSS rhigh w=3u l=8u
+XR2B_225 R2B_64 R2B_63 VSS rhigh w=3u l=8u
+XR2B_226 R2B_63 R2B_62 VSS rhigh w=3u l=8u
+XR2B_227 R2B_62 R2B_61 VSS rhigh w=3u l=8u
+XR2B_228 R2B_61 R2B_60 VSS rhigh w=3u l=8u
+XR2B_229 R2B_60 R2B_59 VSS rhigh w=3u l=8u
+XR2B_230 R2B_59 R2B_58 VSS rhigh w=3u l=8u
+XR2B_231 R2B_58 R2B_57 VSS rhigh w=3u l=8u
+XR2B_232 R2B_57 R2B_56 VSS rhigh w=3u l=8u
+XR2B_233 R2B_56 R2B_55 VSS rhigh w=3u l=8u
+XR2B_234 R2B_55 R2B_54 VSS rhigh w=3u l=8u
+XR2B_235 R2B_54 R2B_53 VSS rhigh w=3u l=8u
+XR2B_236 R2B_53 R2B_52 VSS rhigh w=3u l=8u
+XR2B_237 R2B_52 R2B_51 VSS rhigh w=3u l=8u
+XR2B_238 R2B_51 R2B_50 VSS rhigh w=3u l=8u
+XR2B_239 R2B_50 R2B_49 VSS rhigh w=3u l=8u
+XR2B_240 R2B_49 R2B_48 VSS rhigh w=3u l=8u
+XR2B_241 R2B_48 R2B_47 VSS rhigh w=3u l=8u
+XR2B_242 R2B_47 R2B_46 VSS rhigh w=3u l=8u
+XR2B_243 R2B_46 R2B_45 VSS rhigh w=3u l=8u
+XR2B_244 R2B_45 R2B_44 VSS rhigh w=3u l=8u
+XR2B_245 R2B_44 R2B_43 VSS rhigh w=3u l=8u
+XR2B_246 R2B_43 R2B_42 VSS rhigh w=3u l=8u
+XR2B_247 R2B_42 R2B_41 VSS rhigh w=3u l=8u
+XR2B_248 R2B_41 R2B_40 VSS rhigh w=3u l=8u
+XR2B_249 R2B_40 R2B_39 VSS rhigh w=3u l=8u
+XR2B_250 R2B_39 R2B_38 VSS rhigh w=3u l=8u
+XR2B_251 R2B_38 R2B_37 VSS rhigh w=3u l=8u
+XR2B_252 R2B_37 R2B_36 VSS rhigh w=3u l=8u
+XR2B_253 R2B_36 R2B_35 VSS rhigh w=3u l=8u
+XR2B_254 R2B_35 R2B_34 VSS rhigh w=3u l=8u
+XR2B_255 R2B_34 R2B_33 VSS rhigh w=3u l=8u
+XR2B_256 R2B_33 R2B_32 VSS rhigh w=3u l=8u
+XR2B_257 R2B_32 R2B_31 VSS rhigh w=3u l=8u
+XR2B_258 R2B_31 R2B_30 VSS rhigh w=3u l=8u
+XR2B_259 R2B_30 R2B_29 VSS rhigh w=3u l=8u
+XR2B_260 R2B_29 R2B_28 VSS rhigh w=3u l=8u
+XR2B_261 R2B_28 R2B_27 VSS rhigh w=3u l=8u
+XR2B_262 R2B_27 R2B_26 VSS rhigh w=3u l=8u
+XR2B_263 R2B_26 R2B_25 VSS rhigh w=3u l=8u
+XR2B_264 R2B_25 R2B_24 VSS rhigh w=3u l=8u
+XR2B_265 R2B_24 R2B_23 VSS rhigh w=3u l=8u
+XR2B_266 R2B_23 R2B_22 VSS rhigh w=3u l=8u
+XR2B_267 R2B_22 R2B_21 VSS rhigh w=3u l=8u
+XR2B_268 R2B_21 R2B_20 VSS rhigh w=3u l=8u
+XR2B_269 R2B_20 R2B_19 VSS rhigh w=3u l=8u
+XR2B_270 R2B_19 R2B_18 VSS rhigh w=3u l=8u
+XR2B_271 R2B_18 R2B_17 VSS rhigh w=3u l=8u
+XR2B_272 R2B_17 R2B_16 VSS rhigh w=3u l=8u
+XR2B_273 R2B_16 R2B_15 VSS rhigh w=3u l=8u
+XR2B_274 R2B_15 R2B_14 VSS rhigh w=3u l=8u
+XR2B_275 R2B_14 R2B_13 VSS rhigh w=3u l=8u
+XR2B_276 R2B_13 R2B_12 VSS rhigh w=3u l=8u
+XR2B_277 R2B_12 R2B_11 VSS rhigh w=3u l=8u
+XR2B_278 R2B_11 R2B_10 VSS rhigh w=3u l=8u
+XR2B_279 R2B_10 R2B_9 VSS rhigh w=3u l=8u
+XR2B_280 R2B_9 R2B_8 VSS rhigh w=3u l=8u
+XR2B_281 R2B_8 R2B_7 VSS rhigh w=3u l=8u
+XR2B_282 R2B_7 R2B_6 VSS rhigh w=3u l=8u
+XR2B_283 R2B_6 R2B_5 VSS rhigh w=3u l=8u
+XR2B_284 R2B_5 R2B_4 VSS rhigh w=3u l=8u
+XR2B_285 R2B_4 R2B_3 VSS rhigh w=3u l=8u
+XR2B_286 R2B_3 R2B_2 VSS rhigh w=3u l=8u
+XR2B_287 R2B_2 R2B_1 VSS rhigh w=3u l=8u
+XR2B_288 R2B_1 VSS VSS rhigh w=3u l=8u
+XR2A_1 A R2A_95 VSS rhigh w=3u l=8u
+XR2A_2 R2A_95 R2A_94 VSS rhigh w=3u l=8u
+XR2A_3 R2A_94 R2A_93 VSS rhigh w=3u l=8u
+XR2A_4 R2A_93 R2A_92 VSS rhigh w=3u l=8u
+XR2A_5 R2A_92 R2A_91 VSS rhigh w=3u l=8u
+XR2A_6 R2A_91 R2A_90 VSS rhigh w=3u l=8u
+XR2A_7 R2A_90 R2A_89 VSS rhigh w=3u l=8u
+XR2A_8 R2A_89 R2A_88 VSS rhigh w=3u l=8u
+XR2A_9 R2A_88 R2A_87 VSS rhigh w=3u l=8u
+XR2A_10 R2A_87 R2A_86 VSS rhigh w=3u l=8u
+XR2A_11 R2A_86 R2A_85 VSS rhigh w=3u l=8u
+XR2A_12 R2A_85 R2A_84 VSS rhigh w=3u l=8u
+XR2A_13 R2A_84 R2A_83 VSS rhigh w=3u l=8u
+XR2A_14 R2A_83 R2A_82 VSS rhigh w=3u l=8u
+XR2A_15 R2A_82 R2A_81 VSS rhigh w=3u l=8u
+XR2A_16 R2A_81 R2A_80 VSS rhigh w=3u l=8u
+XR2A_17 R2A_80 R2A_79 VSS rhigh w=3u l=8u
+XR2A_18 R2A_79 R2A_78 VSS rhigh w=3u l=8u
+XR2A_19 R2A_78 R2A_77 VSS rhigh w=3u l=8u
+XR2A_20 R2A_77 R2A_76 VSS rhigh w=3u l=8u
+XR2A_21 R2A_76 R2A_75 VSS rhigh w=3u l=8u
+XR2A_22 R2A_75 R2A_74 VSS rhigh w=3u l=8u
+XR2A_23 R2A_74 R2A_73 VSS rhigh w=3u l=8u
+XR2A_24 R2A_73 R2A_72 VSS rhigh w=3u l=8u
+XR2A_25 R2A_72 R2A_71 VSS rhigh w=3u l=8u
+XR2A_26 R2A_71 R2A_70 VSS rhigh w=3u l=8u
+XR2A_27 R2A_70 R2A_69 VSS rhigh w=3u l=8u
+XR2A_28 R2A_69 R2A_68 VSS rhigh w=3u l=8u
+XR2A_29 R2A_68 R2A_67 VSS rhigh w=3u l=8u
+XR2A_30 R2A_67 R2A_66 VSS rhigh w=3u l=8u
+XR2A_31 R2A_66 R2A_65 VSS rhigh w=3u l=8u
+XR2A_32 R2A_65 R2A_64 VSS rhigh w=3u l=8u
+XR2A_33 R2A_64 R2A_63 VSS rhigh w=3u l=8u
+XR2A_34 R2A_63 R2A_62 VSS rhigh w=3u l=8u
+XR2A_35 R2A_62 R2A_61 VSS rhigh w=3u l=8u
+XR2A_36 R2A_61 R2A_60 VSS rhigh w=3u l=8u
+XR2A_37 R2A_60 R2A_59 VSS rhigh w=3u l=8u
+XR2A_38 R2A_59 R2A_58 VSS rhigh w=3u l=8u
+XR2A_39 R2A_58 R2A_57 VSS rhigh w=3u l=8u
+XR2A_40 R2A_57 R2A_56 VSS rhigh w=3u l=8u
+XR2A_41 R2A_56 R2A_55 VSS rhigh w=3u l=8u
+XR2A_42 R2A_55 R2A_54 VSS rhigh w=3u l=8u
+XR2A_43 R2A_54 R2A_53 VSS rhigh w=3u l=8u
+XR2A_44 R2A_53 R2A_52 VSS rhigh w=3u l=8u
+XR2A_45 R2A_52 R2A_51 VSS rhigh w=3u l=8u
+XR2A_46 R2A_51 R2A_50 VSS rhigh w=3u l=8u
+XR2A_47 R2A_50 R2A_49 VSS rhigh w=3u l=8u
+XR2A_48 R2A_49 R2A_48 VSS rhigh w=3u l=8u
+XR2A_49 R2A_48 R2A_47 VSS rhigh w=3u l=8u
+XR2A_50 R2A_47 R2A_46 VSS rhigh w=3u l=8u
+XR2A_51 R2A_46 R2A_45 VSS rhigh w=3u l=8u
+XR2A_52 R2A_45 R2A_44 VSS rhigh w=3u l=8u
+XR2A_53 R2A_44 R2A_43 VSS rhigh w=3u l=8u
+XR2A_54 R2A_43 R2A_42 VSS rhigh w=3u l=8u
+XR2A_55 R2A_42 R2A_41 VSS rhigh w=3u l=8u
+XR2A_56 R2A_41 R2A_40 VSS rhigh w=3u l=8u
+XR2A_57 R2A_40 R2A_39 VSS rhigh w=3u l=8u
+XR2A_58 R2A_39 R2A_38 VSS rhigh w=3u l=8u
+XR2A_59 R2A_38 R2A_37 VSS rhigh w=3u l=8u
+XR2A_60 R2A_37 R2A_36 VSS rhigh w=3u l=8u
+XR2A_61 R2A_36 R2A_35 VSS rhigh w=3u l=8u
+XR2A_62 R2A_35 R2A_34 VSS rhigh w=3u l=8u
+XR2A_63 R2A_34 R2A_33 VSS rhigh w=3u l=8u
+XR2A_64 R2A_33 R2A_32 VSS rhigh w=3u l=8u
+XR2A_65 R2A_32 R2A_31 VSS rhigh w=3u l=8u
+XR2A_66 R2A_31 R2A_30 VSS rhigh w=3u l=8u
+XR2A_67 R2A_30 R2A_29 VSS rhigh w=3u l=8u
+XR2A_68 R2A_29 R2A_28 VSS rhigh w=3u l=8u
+XR2A_69 R2A_28 R2A_27 VSS rhigh w=3u l=8u
+XR2A_70 R2A_27 R2A_26 VSS rhigh w=3u l=8u
+XR2A_71 R2A_26 R2A_25 VSS rhigh w=3u l=8u
+XR2A_72 R2A_25 R2A_24 VSS rhigh w=3u l=8u
+XR2A_73 R2A_24 R2A_23 VSS rhigh w=3u l=8u
+XR2A_74 R2A_23 R2A_22 VSS rhigh w=3u l=8u
+XR2A_75 R2A_22 R2A_21 VSS rhigh w=3u l=8u
+XR2A_76 R2A_21 R2A_20 VSS rhigh w=3u l=8u
+XR2A_77 R2A_20 R2A_19 VSS rhigh w=3u l=8u
+XR2A_78 R2A_19 R2A_18 VSS rhigh w=3u l=8u
+XR2A_79 R2A_18 R2A_17 VSS rhigh w=3u l=8u
+XR2A_80 R2A_17 R2A_16 VSS rhigh w=3u l=8u
+XR2A_81 R2A_16 R2A_15 VSS rhigh w=3u l=8u
+XR2A_82 R2A_15 R2A_14 VSS rhigh w=3u l=8u
+XR2A_83 R2A_14 R2A_13 VSS rhigh w=3u l=8u
+XR2A_84 R2A_13 R2A_12 VSS rhigh w=3u l=8u
+XR2A_85 R2A_12 R2A_11 VSS rhigh w=3u l=8u
+XR2A_86 R2A_11 R2A_10 VSS rhigh w=3u l=8u
+XR2A_87 R2A_10 R2A_9 VSS rhigh w=3u l=8u
+XR2A_88 R2A_9 R2A_8 VSS rhigh w=3u l=8u
+XR2A_89 R2A_8 R2A_7 VSS rhigh w=3u l=8u
+XR2A_90 R2A_7 R2A_6 VSS rhigh w=3u l=8u
+XR2A_91 R2A_6 R2A_5 VSS rhigh w=3u l=8u
+XR2A_92 R2A_5 R2A_4 VSS rhigh w=3u l=8u
+XR2A_93 R2A_4 R2A_3 VSS rhigh w=3u l=8u
+XR2A_94 R2A_3 R2A_2 VSS rhigh w=3u l=8u
+XR2A_95 R2A_2 R2A_1 VSS rhigh w=3u l=8u
+XR2A_96 R2A_1 VSS VSS rhigh w=3u l=8u
+XR2F_1 F R2F_143 VSS rhigh w=3u l=8u
+XR2F_2 R2F_143 R2F_142 VSS rhigh w=3u l=8u
+XR2F_3 R2F_142 R2F_141 VSS rhigh w=3u l=8u
+XR2F_4 R2F_141 R2F_140 VSS rhigh w=3u l=8u
+XR2F_5 R2F_140 R2F_139 VSS rhigh w=3u l=8u
+XR2F_6 R2F_139 R2F_138 VSS rhigh w=3u l=8u
+XR2F_7 R2F_138 R2F_137 VSS rhigh w=3u l=8u
+XR2F_8 R2F_137 R2F_136 VSS rhigh w=3u l=8u
+XR2F_9 R2F_136 R2F_135 VSS rhigh w=3u l=8u
+XR2F_10 R2F_135 R2F_134 VSS rhigh w=3u l=8u
+XR2F_11 R2F_134 R2F_133 VSS rhigh w=3u l=8u
+XR2F_12 R2F_133 R2F_132 VSS rhigh w=3u l=8u
+XR2F_13 R2F_132 R2F_131 VSS rhigh w=3u l=8u
+XR2F_14 R2F_131 R2F_130 VSS rhigh w=3u l=8u
+XR2F_15 R2F_130 R2F_129 VSS rhigh w=3u l=8u
+XR2F_16 R2F_129 R2F_128 VSS rhigh w=3u l=8u
+XR2F_17 R2F_128 R2F_127 VSS rhigh w=3u l=8u
+XR2F_18 R2F_127 R2F_126 VSS rhigh w=3u l=8u
+XR2F_19 R2F_126 R2F_125 VSS rhigh w=3u l=8u
+XR2F_20 R2F_125 R2F_124 VSS rhigh w=3u l=8u
+XR2F_21 R2F_124 R2F_123 VSS rhigh w=3u l=8u
+XR2F_22 R2F_123 R2F_122 VSS rhigh w=3u l=8u
+XR2F_23 R2F_122 R2F_121 VSS rhigh w=3u l=8u
+XR2F_24 R2F_121 R2F_120 VSS rhigh w=3u l=8u
+XR2F_25 R2F_120 R2F_119 VSS rhigh w=3u l=8u
+XR2F_26 R2F_119 R2F_118 VSS rhigh w=3u l=8u
+XR2F_27 R2F_118 R2F_117 VSS rhigh w=3u l=8u
+XR2F_28 R2F_117 R2F_116 VSS rhigh w=3u l=8u
+XR2F_29 R2F_116 R2F_115 VSS rhigh w=3u l=8u
+XR2F_30 R2F_115 R2F_114 VSS rhigh w=3u l=8u
+XR2F_31 R2F_114 R2F_113 VSS rhigh w=3u l=8u
+XR2F_32 R2F_113 R2F_112 VSS rhigh w=3u l=8u
+XR2F_33 R2F_112 R2F_111 VSS rhigh w=3u l=8u
+XR2F_34 R2F_111 R2F_110 VSS rhigh w=3u l=8u
+XR2F_35 R2F_110 R2F_109 VSS rhigh w=3u l=8u
+XR2F_36 R2F_109 R2F_108 VSS rhigh w=3u l=8u
+XR2F_37 R2F_108 R2F_107 VSS rhigh w=3u l=8u
+XR2F_38 R2F_107 R2F_106 VSS rhigh w=3u l=8u
+XR2F_39 R2F_106 R2F_105 VSS rhigh w=3u l=8u
+XR2F_40 R2F_105 R2F_104 VSS rhigh w=3u l=8u
+XR2F_41 R2F_104 R2F_103 VSS rhigh w=3u l=8u
+XR2F_42 R2F_103 R2F_102 VSS rhigh w=3u l=8u
+XR2F_43 R2F_102 R2F_101 VSS rhigh w=3u l=8u
+XR2F_44 R2F_101 R2F_100 VSS rhigh w=3u l=8u
+XR2F_45 R2F_100 R2F_99 VSS rhigh w=3u l=8u
+XR2F_46 R2F_99 R2F_98 VSS rhigh w=3u l=8u
+XR2F_47 R2F_98 R2F_97 VSS rhigh w=3u l=8u
+XR2F_48 R2F_97 R2F_96 VSS rhigh w=3u l=8u
+XR2F_49 R2F_96 R2F_95 VSS rhigh w=3u l=8u
+XR2F_50 R2F_95 R2F_94 VSS rhigh w=3u l=8u
+XR2F_51 R2F_94 R2F_93 VSS rhigh w=3u l=8u
+XR2F_52 R2F_93 R2F_92 VSS rhigh w=3u l=8u
+XR2F_53 R2F_92 R2F_91 VSS rhigh w=3u l=8u
+XR2F_54 R2F_91 R2F_90 VSS rhigh w=3u l=8u
+XR2F_55 R2F_90 R2F_89 VSS rhigh w=3u l=8u
+XR2F_56 R2F_89 R2F_88 VSS rhigh w=3u l=8u
+XR2F_57 R2F_88 R2F_87 VSS rhigh w=3u l=8u
+XR2F_58 R2F_87 R2F_86 VSS rhigh w=3u l=8u
+XR2F_59 R2F_86 R2F_85 VSS rhigh w=3u l=8u
+XR2F_60 R2F_85 R2F_84 VSS rhigh w=3u l=8u
+XR2F_61 R2F_84 R2F_83 VSS rhigh w=3u l=8u
+XR2F_62 R2F_83 R2F_82 VSS rhigh w=3u l=8u
+XR2F_63 R2F_82 R2F_81 VSS rhigh w=3u l=8u
+XR2F_64 R2F_81 R2F_80 VSS rhigh w=3u l=8u
+XR2F_65 R2F_80 R2F_79 VSS rhigh w=3u l=8u
+XR2F_66 R2F_79 R2F_78 VSS rhigh w=3u l=8u
+XR2F_67 R2F_78 R2F_77 VSS rhigh w=3u l=8u
+XR2F_68 R2F_77 R2F_76 VSS rhigh w=3u l=8u
+XR2F_69 R2F_76 R2F_75 VSS rhigh w=3u l=8u
+XR2F_70 R2F_75 R2F_74 VSS rhigh w=3u l=8u
+XR2F_71 R2F_74 R2F_73 VSS rhigh w=3u l=8u
+XR2F_72 R2F_73 R2F_72 VSS rhigh w=3u l=8u
+XR2F_73 R2F_72 R2F_71 VSS rhigh w=3u l=8u
+XR2F_74 R2F_71 R2F_70 VSS rhigh w=3u l=8u
+XR2F_75 R2F_70 R2F_69 VSS rhigh w=3u l=8u
+XR2F_76 R2F_69 R2F_68 VSS rhigh w=3u l=8u
+XR2F_77 R2F_68 R2F_67 VSS rhigh w=3u l=8u
+XR2F_78 R2F_67 R2F_66 VSS rhigh w=3u l=8u
+XR2F_79 R2F_66 R2F_65 VSS rhigh w=3u l=8u
+XR2F_80 R2F_65 R2F_64 VSS rhigh w=3u l=8u
+XR2F_81 R2F_64 R2F_63 VSS rhigh w=3u l=8u
+XR2F_82 R2F_63 R2F_62 VSS rhigh w=3u l=8u
+XR2F_83 R2F_62 R2F_61 VSS rhigh w=3u l=8u
+XR2F_84 R2F_61 R2F_60 VSS rhigh w=3u l=8u
+XR2F_85 R2F_60 R2F_59 VSS rhigh w=3u l=8u
+XR2F_86 R2F_59 R2F_58 VSS rhigh w=3u l=8u
+XR2F_87 R2F_58 R2F_57 VSS rhigh w=3u l=8u
+XR2F_88 R2F_57 R2F_56 VSS rhigh w=3u l=8u
+XR2F_89 R2F_56 R2F_55 VSS rhigh w=3u l=8u
+XR2F_90 R2F_55 R2F_54 VSS rhigh w=3u l=8u
+XR2F_91 R2F_54 R2F_53 VSS rhigh w=3u l=8u
+XR2F_92 R2F_53 R2F_52 VSS rhigh w=3u l=8u
+XR2F_93 R2F_52 R2F_51 VSS rhigh w=3u l=8u
+XR2F_94 R2F_51 R2F_50 VSS rhigh w=3u l=8u
+XR2F_95 R2F_50 R2F_49 VSS rhigh w=3u l=8u
+XR2F_96 R2F_49 R2F_48 VSS rhigh w=3u l=8u
+XR2F_97 R2F_48 R2F_47 VSS rhigh w=3u l=8u
+XR2F_98 R2F_47 R2F_46 VSS rhigh w=3u l=8u
+XR2F_99 R2F_46 R2F_45 VSS rhigh w=3u l=8u
+XR2F_100 R2F_45 R2F_44 VSS rhigh w=3u l=8u
+XR2F_101 R2F_44 R2F_43 VSS rhigh w=3u l=8u
+XR2F_102 R2F_43 R2F_42 VSS rhigh w=3u l=8u
+XR2F_103 R2F_42 R2F_41 VSS rhigh w=3u l=8u
+XR2F_104 R2F_41 R2F_40 VSS rhigh w=3u l=8u
+XR2F_105 R2F_40 R2F_39 VSS rhigh w=3u l=8u
+XR2F_106 R2F_39 R2F_38 VSS rhigh w=3u l=8u
+XR2F_107 R2F_38 R2F_37 VSS rhigh w=3u l=8u
+XR2F_108 R2F_37 R2F_36 VSS rhigh w=3u l=8u
+XR2F_109 R2F_36 R2F_35 VSS rhigh w=3u l=8u
+XR2F_110 R2F_35 R2F_34 VSS rhigh w=3u l=8u
+XR2F_111 R2F_34 R2F_33 VSS rhigh w=3u l=8u
+XR2F_112 R2F_33 R2F_32 VSS rhigh w=3u l=8u
+XR2F_113 R2F_32 R2F_31 VSS rhigh w=3u l=8u
+XR2F_114 R2F_31 R2F_30 VSS rhigh w=3u l=8u
+XR2F_115 R2F_30 R2F_29 VSS rhigh w=3u l=8u
+XR2F_116 R2F_29 R2F_28 VSS rhigh w=3u l=8u
+XR2F_117 R2F_28 R2F_27 VSS rhigh w=3u l=8u
+XR2F_118 R2F_27 R2F_26 VSS rhigh w=3u l=8u
+XR2F_119 R2F_26 R2F_25 VSS rhigh w=3u l=8u
+XR2F_120 R2F_25 R2F_24 VSS rhigh w=3u l=8u
+XR2F_121 R2F_24 R2F_23 VSS rhigh w=3u l=8u
+XR2F_122 R2F_23 R2F_22 VSS rhigh w=3u l=8u
+XR2F_123 R2F_22 R2F_21 VSS rhigh w=3u l=8u
+XR2F_124 R2F_21 R2F_20 VSS rhigh w=3u l=8u
+XR2F_125 R2F_20 R2F_19 VSS rhigh w=3u l=8u
+XR2F_126 R2F_19 R2F_18 VSS rhigh w=3u l=8u
+XR2F_127 R2F_18 R2F_17 VSS rhigh w=3u l=8u
+XR2F_128 R2F_17 R2F_16 VSS rhigh w=3u l=8u
+XR2F_129 R2F_16 R2F_15 VSS rhigh w=3u l=8u
+XR2F_130 R2F_15 R2F_14 VSS rhigh w=3u l=8u
+XR2F_131 R2F_14 R2F_13 VSS rhigh w=3u l=8u
+XR2F_132 R2F_13 R2F_12 VSS rhigh w=3u l=8u
+XR2F_133 R2F_12 R2F_11 VSS rhigh w=3u l=8u
+XR2F_134 R2F_11 R2F_10 VSS rhigh w=3u l=8u
+XR2F_135 R2F_10 R2F_9 VSS rhigh w=3u l=8u
+XR2F_136 R2F_9 R2F_8 VSS rhigh w=3u l=8u
+XR2F_137 R2F_8 R2F_7 VSS rhigh w=3u l=8u
+XR2F_138 R2F_7 R2F_6 VSS rhigh w=3u l=8u
+XR2F_139 R2F_6 R2F_5 VSS rhigh w=3u l=8u
+XR2F_140 R2F_5 R2F_4 VSS rhigh w=3u l=8u
+XR2F_141 R2F_4 R2F_3 VSS rhigh w=3u l=8u
+XR2F_142 R2F_3 R2F_2 VSS rhigh w=3u l=8u
+XR2F_143 R2F_2 R2F_1 VSS rhigh w=3u l=8u
+XR2F_144 R2F_1 VSS VSS rhigh w=3u l=8u
 
 * R1 = 18 units, carries (1 + P) times the PTAT current
-XR1_1 E R1_1 VSS rhigh w=3u l=8u
-XR1_2 R1_1 R1_2 VSS rhigh w=3u l=8u
-XR1_3 R1_2 R1_3 VSS rhigh w=3u l=8u
-XR1_4 R1_3 R1_4 VSS rhigh w=3u l=8u
-XR1_5 R1_4 R1_5 VSS rhigh w=3u l=8u
-XR1_6 R1_5 R1_6 VSS rhigh w=3u l=8u
-XR1_7 R1_6 R1_7 VSS rhigh w=3u l=8u
-XR1_8 R1_7 R1_8 VSS rhigh w=3u l=8u
-XR1_9 R1_8 R1_9 VSS rhigh w=3u l=8u
-XR1_10 R1_9 R1_10 VSS rhigh w=3u l=8u
-XR1_11 R1_10 R1_11 VSS rhigh w=3u l=8u
-XR1_12 R1_11 R1_12 VSS rhigh w=3u l=8u
-XR1_13 R1_12 R1_13 VSS rhigh w=3u l=8u
-XR1_14 R1_13 R1_14 VSS rhigh w=3u l=8u
-XR1_15 R1_14 R1_15 VSS rhigh w=3u l=8u
-XR1_16 R1_15 R1_16 VSS rhigh w=3u l=8u
-XR1_17 R1_16 R1_17 VSS rhigh w=3u l=8u
-XR1_18 R1_17 VSS VSS rhigh w=3u l=8u
+XR1_1 E R1_17 VSS rhigh w=3u l=8u
+XR1_2 R1_17 R1_16 VSS rhigh w=3u l=8u
+XR1_3 R1_16 R1_15 VSS rhigh w=3u l=8u
+XR1_4 R1_15 R1_14 VSS rhigh w=3u l=8u
+XR1_5 R1_14 R1_13 VSS rhigh w=3u l=8u
+XR1_6 R1_13 R1_12 VSS rhigh w=3u l=8u
+XR1_7 R1_12 R1_11 VSS rhigh w=3u l=8u
+XR1_8 R1_11 R1_10 VSS rhigh w=3u l=8u
+XR1_9 R1_10 R1_9 VSS rhigh w=3u l=8u
+XR1_10 R1_9 R1_8 VSS rhigh w=3u l=8u
+XR1_11 R1_8 R1_7 VSS rhigh w=3u l=8u
+XR1_12 R1_7 R1_6 VSS rhigh w=3u l=8u
+XR1_13 R1_6 R1_5 VSS rhigh w=3u l=8u
+XR1_14 R1_5 R1_4 VSS rhigh w=3u l=8u
+XR1_15 R1_4 R1_3 VSS rhigh w=3u l=8u
+XR1_16 R1_3 R1_2 VSS rhigh w=3u l=8u
+XR1_17 R1_2 R1_1 VSS rhigh w=3u l=8u
+XR1_18 R1_1 VSS VSS rhigh w=3u l=8u
 
 * R3 string, 176 units; code k taps 176 - k units, so code 1000 sits at 168
 XR3_1 T0 T1 VSS rhigh w=3u l=8u
