@@ -5,16 +5,58 @@ import sys
 
 # Design point
 P, J, N = 2, 3, 8
-Q1_COUNT = 32
 R2_UNITS = 288                  # R3 / R2 = 168 / 288 puts VREF at 0.6 V at code 1000 (TC bench, typical)
 R1_UNITS = 18                   # R2 / R1 = 16.0 cancels the junction drift (TC bench, typical: 15.9 and 16.1 tilt it)
 R3_TOP, R3_TAPS = 176, 16      # step 1/168 = 0.595 %, inside 0.587 % to 0.600 %
 
-# Device cards
-RUNIT = "rhigh w=3u l=8u"
-MIRROR = "w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u"
-BIAS = "w=5u l=25u as=1.5e-12 ad=1.5e-12 ps=10.6u pd=10.6u"
-PAIR = "w=20u l=8u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u"
+# Resistor strings: name, top node, units, taps (units above VSS to net); every count is even
+# so that each string splits into two point-symmetric halves in the array
+RUNIT_W, RUNIT_L = 3, 8        # um, rhigh
+RUNIT = f"rhigh w={RUNIT_W}u l={RUNIT_L}u"
+STRINGS = [
+    ("R2B", "B", R2_UNITS, {}),
+    ("R2A", "A", R2_UNITS // J, {}),
+    ("R2F", "F", R2_UNITS // P, {}),
+    ("R1", "E", R1_UNITS, {}),
+    ("R3", "T0", R3_TOP, {R3_TOP - code: f"T{code}" for code in range(1, R3_TAPS)}),
+]
+
+# Junctions: name, instances, Nx, collector and base, emitter; one Nx=8 device throughout
+# (it simulates as eight Nx=1 to 0.1 uV), so the array is one regular grid of 100
+JUNCTION_NX = 8
+JUNCTIONS = [
+    ("Q1", 4, JUNCTION_NX, "A", "VSS"),
+    ("Q2", 4 * N, JUNCTION_NX, "B", "E"),
+    ("Q3", 4 * N * P, JUNCTION_NX, "F", "E"),
+]
+
+# Mirror in half units: name, halves, drain, cascode source; the buffer bias is one half
+MIRROR_W, MIRROR_L = 9, 25      # um, half unit
+CASCODE_W, CASCODE_L = 20, 1    # um, one cascode per half unit
+MIRROR = [
+    ("M1", 2 * J, "A", "CA"),
+    ("M2", 2, "B", "CB"),
+    ("M3", 2 * P, "F", "CF"),
+    ("M4", 2, "T0", "CT"),
+    ("M6", 1, "IB_BUF", "CI"),
+]
+HEADER_W, HEADER_L = 30, 1      # um
+
+# Input pair, two fingers a side
+PAIR_W, PAIR_L, PAIR_FINGERS = 10, 8, 2
+PAIR = [("MNA", "D1", "A"), ("MNB", "D2", "B")]
+
+# Node-A capacitor as parallel cmim units, each below the PCell's 8 pF
+CAP_SIDE, CAP_UNITS = 50, 4     # um, 3.75 pF a unit
+
+PORTS = ["VDD", "VSS", "PD", "PG", "VCP", "A", "B", "E", "D1", "D2", "TAIL", "IB_BUF"] + [
+    f"T{code}" for code in range(R3_TAPS)]
+
+
+def mos(w, l):
+    """Device size card with the diffusion of a single finger (0.3 um long)."""
+    return (f"w={w}u l={l}u as={w * 0.3:g}e-12 ad={w * 0.3:g}e-12 "
+            f"ps={2 * (w + 0.3):g}u pd={2 * (w + 0.3):g}u")
 
 
 def chain(name, top, bottom, units, taps=None):
@@ -33,64 +75,74 @@ def devices(prefix, count, card):
     return [f"X{prefix}_{index + 1} {card}" for index in range(count)]
 
 
+def header_lines():
+    return [f"XMH VDDM PD VDD VDD sg13_lv_pmos {mos(HEADER_W, HEADER_L)}"]
+
+
+def mirror_lines():
+    lines = []
+    for name, halves, drain, source in MIRROR:
+        lines += devices(name, halves, f"{source} PG VDDM VDD sg13_lv_pmos {mos(MIRROR_W, MIRROR_L)}")
+        lines += devices(name + "C", halves, f"{drain} VCP {source} VDD sg13_lv_pmos {mos(CASCODE_W, CASCODE_L)}")
+    return lines
+
+
+def junction_lines():
+    lines = []
+    for name, count, nx, base, emitter in JUNCTIONS:
+        lines += devices(name, count, f"{base} {base} {emitter} VSS npn13G2 Nx={nx} selft=0")
+    return lines
+
+
+def resistor_lines():
+    lines = []
+    for name, top, units, taps in STRINGS:
+        lines += chain(name, top, "VSS", units, taps)
+    return lines
+
+
+def pair_lines():
+    lines = []
+    for name, drain, gate in PAIR:
+        lines += devices(name, PAIR_FINGERS, f"{drain} {gate} TAIL VSS sg13_lv_nmos {mos(PAIR_W, PAIR_L)}")
+    return lines
+
+
+def capacitor_lines():
+    return devices("CA", CAP_UNITS, f"A VSS cap_cmim w={CAP_SIDE}u l={CAP_SIDE}u")
+
+
 def netlist():
-    taps = {R3_TOP - code: f"T{code}" for code in range(R3_TAPS)}
-    ports = "VDD VSS PD PG A B E D1 D2 TAIL IB_BUF " + " ".join(f"T{code}" for code in range(R3_TAPS))
     out = [
         "* qbg_core: Banba core with injection branch",
         "* Typed out by cells/make_qbg_core.py, which holds the sizes and their reasons; edit the script.",
-        f".subckt qbg_core {ports}",
+        f".subckt qbg_core {' '.join(PORTS)}",
         "",
         "* header, L = 1 um because a short PMOS leaks 4 nA/um at fast_hot and a 1 um one 0.15 nA/um;",
-        "* 30 um wide for a drop of 5 mV, as M4 has little headroom at 1.08 V",
-        "XMH VDDM PD VDD VDD sg13_lv_pmos w=30u l=1u as=9e-12 ad=9e-12 ps=60.6u pd=60.6u",
+        "* 30 um wide for a drop of 5 mV",
+        *header_lines(),
         "",
-        "* mirror units 10/25 um: L for Early voltage, W so that M4 stays saturated with T0 at 0.63 V",
-        "* and VDD at 1.08 V at fast_hot (VSG 0.78 V at 4 um wide, with 0.43 V across M4)",
-        *devices("M1", J, f"A PG VDDM VDD sg13_lv_pmos {MIRROR}"),
-        *devices("M2", 1, f"B PG VDDM VDD sg13_lv_pmos {MIRROR}"),
-        *devices("M3", P, f"F PG VDDM VDD sg13_lv_pmos {MIRROR}"),
-        *devices("M4", 1, f"T0 PG VDDM VDD sg13_lv_pmos {MIRROR}"),
+        f"* mirror in half units of {MIRROR_W}/{MIRROR_L} um, each with its own {CASCODE_W}/{CASCODE_L} um cascode:",
+        "* every output drain then sits at one voltage, so the ratios hold against the supply;",
+        "* the units are wide for a low saturation voltage, as the stack above T0 has 0.44 V at",
+        "* fast_hot and 1.08 V; the buffer bias M6 is one half unit",
+        *mirror_lines(),
         "",
-        "* buffer bias, half a unit",
-        f"XM6 IB_BUF PG VDDM VDD sg13_lv_pmos {BIAS}",
+        f"* junctions of Nx={JUNCTION_NX}, Q2 N times and Q3 P N times the Q1 area;",
+        "* selft=0 as 40 nA makes no self-heating",
+        *junction_lines(),
         "",
-        "* Q1 diode branch, one Nx=1 instance per unit area; selft=0 as 40 nA makes no self-heating",
-        *devices("Q1", Q1_COUNT, "A A VSS VSS npn13G2 Nx=1 selft=0"),
+        f"* R2B = {R2_UNITS} units, R2A = R2B / J, R2F = R2B / P, R1 = {R1_UNITS} units carrying (1 + P)",
+        f"* times the PTAT current; R3 = {R3_TOP} units, code k taps {R3_TOP} - k units, so code 1000 sits at {R3_TOP - 8}",
+        *resistor_lines(),
         "",
-        f"* Q2 PTAT branch, N = {N} times the Q1 area as 64 instances of Nx=4",
-        *devices("Q2", 64, "B B E VSS npn13G2 Nx=4 selft=0"),
+        f"* op-amp input pair, {PAIR_FINGERS} fingers of {PAIR_W}/{PAIR_L} um a side, 160 um2 each for offset;",
+        "* B drives the non-inverting side",
+        *pair_lines(),
         "",
-        "* Q3 injection branch, P N times the Q1 area as 64 instances of Nx=8",
-        *devices("Q3", 64, "F F E VSS npn13G2 Nx=8 selft=0"),
-        "",
-        f"* R2B = {R2_UNITS} units, R2A = R2B / J = {R2_UNITS // J}, R2F = R2B / P = {R2_UNITS // P}",
-        *chain("R2B", "B", "VSS", R2_UNITS),
-        *chain("R2A", "A", "VSS", R2_UNITS // J),
-        *chain("R2F", "F", "VSS", R2_UNITS // P),
-        "",
-        f"* R1 = {R1_UNITS} units, carries (1 + P) times the PTAT current",
-        *chain("R1", "E", "VSS", R1_UNITS),
-        "",
-        f"* R3 string, {R3_TOP} units; code k taps {R3_TOP} - k units, so code 1000 sits at {R3_TOP - 8}",
-        *chain("R3", "T0", "VSS", R3_TOP, taps),
-        "",
-        "* op-amp input pair, 160 um2 each for offset; B drives the non-inverting side",
-        f"XMNA D1 A TAIL VSS sg13_lv_nmos {PAIR}",
-        f"XMNB D2 B TAIL VSS sg13_lv_nmos {PAIR}",
-        "",
-        "* node A capacitor, 15 pF: with the junctions off, R2A C_A must exceed R2B C_B so that",
-        "* the positive path through A never wins (else the loop oscillates while it starts)",
-        "XCA A VSS cap_cmim w=100u l=100u",
-        "",
-        "* wire loads",
-        "XWPG PG VSS cparasitic c=60f",
-        "XWA A VSS cparasitic c=40f",
-        "XWB B VSS cparasitic c=40f",
-        "XWE E VSS cparasitic c=60f",
-        "XWF F VSS cparasitic c=40f",
-        "XWT0 T0 VSS cparasitic c=50f",
-        "XWTAIL TAIL VSS cparasitic c=10f",
+        f"* node A capacitor, {CAP_UNITS} units of {CAP_SIDE} x {CAP_SIDE} um (15 pF): with the junctions off,",
+        "* R2A C_A must exceed R2B C_B so that the positive path through A never wins",
+        *capacitor_lines(),
         ".ends qbg_core",
     ]
     return "\n".join(out) + "\n"

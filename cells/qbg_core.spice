@@ -1,125 +1,84 @@
 * qbg_core: Banba core with injection branch
 * Typed out by cells/make_qbg_core.py, which holds the sizes and their reasons; edit the script.
-.subckt qbg_core VDD VSS PD PG A B E D1 D2 TAIL IB_BUF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
+.subckt qbg_core VDD VSS PD PG VCP A B E D1 D2 TAIL IB_BUF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 
 * header, L = 1 um because a short PMOS leaks 4 nA/um at fast_hot and a 1 um one 0.15 nA/um;
-* 30 um wide for a drop of 5 mV, as M4 has little headroom at 1.08 V
+* 30 um wide for a drop of 5 mV
 XMH VDDM PD VDD VDD sg13_lv_pmos w=30u l=1u as=9e-12 ad=9e-12 ps=60.6u pd=60.6u
 
-* mirror units 10/25 um: L for Early voltage, W so that M4 stays saturated with T0 at 0.63 V
-* and VDD at 1.08 V at fast_hot (VSG 0.78 V at 4 um wide, with 0.43 V across M4)
-XM1_1 A PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
-XM1_2 A PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
-XM1_3 A PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
-XM2_1 B PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
-XM3_1 F PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
-XM3_2 F PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
-XM4_1 T0 PG VDDM VDD sg13_lv_pmos w=10u l=25u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+* mirror in half units of 9/25 um, each with its own 20/1 um cascode:
+* every output drain then sits at one voltage, so the ratios hold against the supply;
+* the units are wide for a low saturation voltage, as the stack above T0 has 0.44 V at
+* fast_hot and 1.08 V; the buffer bias M6 is one half unit
+XM1_1 CA PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM1_2 CA PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM1_3 CA PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM1_4 CA PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM1_5 CA PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM1_6 CA PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM1C_1 A VCP CA VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM1C_2 A VCP CA VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM1C_3 A VCP CA VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM1C_4 A VCP CA VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM1C_5 A VCP CA VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM1C_6 A VCP CA VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM2_1 CB PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM2_2 CB PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM2C_1 B VCP CB VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM2C_2 B VCP CB VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM3_1 CF PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM3_2 CF PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM3_3 CF PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM3_4 CF PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM3C_1 F VCP CF VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM3C_2 F VCP CF VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM3C_3 F VCP CF VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM3C_4 F VCP CF VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM4_1 CT PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM4_2 CT PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM4C_1 T0 VCP CT VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM4C_2 T0 VCP CT VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+XM6_1 CI PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
+XM6C_1 IB_BUF VCP CI VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
 
-* buffer bias, half a unit
-XM6 IB_BUF PG VDDM VDD sg13_lv_pmos w=5u l=25u as=1.5e-12 ad=1.5e-12 ps=10.6u pd=10.6u
-
-* Q1 diode branch, one Nx=1 instance per unit area; selft=0 as 40 nA makes no self-heating
-XQ1_1 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_2 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_3 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_4 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_5 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_6 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_7 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_8 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_9 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_10 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_11 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_12 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_13 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_14 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_15 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_16 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_17 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_18 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_19 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_20 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_21 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_22 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_23 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_24 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_25 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_26 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_27 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_28 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_29 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_30 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_31 A A VSS VSS npn13G2 Nx=1 selft=0
-XQ1_32 A A VSS VSS npn13G2 Nx=1 selft=0
-
-* Q2 PTAT branch, N = 8 times the Q1 area as 64 instances of Nx=4
-XQ2_1 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_2 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_3 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_4 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_5 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_6 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_7 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_8 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_9 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_10 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_11 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_12 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_13 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_14 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_15 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_16 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_17 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_18 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_19 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_20 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_21 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_22 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_23 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_24 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_25 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_26 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_27 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_28 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_29 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_30 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_31 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_32 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_33 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_34 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_35 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_36 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_37 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_38 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_39 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_40 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_41 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_42 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_43 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_44 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_45 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_46 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_47 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_48 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_49 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_50 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_51 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_52 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_53 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_54 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_55 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_56 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_57 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_58 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_59 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_60 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_61 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_62 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_63 B B E VSS npn13G2 Nx=4 selft=0
-XQ2_64 B B E VSS npn13G2 Nx=4 selft=0
-
-* Q3 injection branch, P N times the Q1 area as 64 instances of Nx=8
+* junctions of Nx=8, Q2 N times and Q3 P N times the Q1 area;
+* selft=0 as 40 nA makes no self-heating
+XQ1_1 A A VSS VSS npn13G2 Nx=8 selft=0
+XQ1_2 A A VSS VSS npn13G2 Nx=8 selft=0
+XQ1_3 A A VSS VSS npn13G2 Nx=8 selft=0
+XQ1_4 A A VSS VSS npn13G2 Nx=8 selft=0
+XQ2_1 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_2 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_3 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_4 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_5 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_6 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_7 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_8 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_9 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_10 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_11 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_12 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_13 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_14 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_15 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_16 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_17 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_18 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_19 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_20 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_21 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_22 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_23 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_24 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_25 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_26 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_27 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_28 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_29 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_30 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_31 B B E VSS npn13G2 Nx=8 selft=0
+XQ2_32 B B E VSS npn13G2 Nx=8 selft=0
 XQ3_1 F F E VSS npn13G2 Nx=8 selft=0
 XQ3_2 F F E VSS npn13G2 Nx=8 selft=0
 XQ3_3 F F E VSS npn13G2 Nx=8 selft=0
@@ -185,7 +144,8 @@ XQ3_62 F F E VSS npn13G2 Nx=8 selft=0
 XQ3_63 F F E VSS npn13G2 Nx=8 selft=0
 XQ3_64 F F E VSS npn13G2 Nx=8 selft=0
 
-* R2B = 288 units, R2A = R2B / J = 96, R2F = R2B / P = 144
+* R2B = 288 units, R2A = R2B / J, R2F = R2B / P, R1 = 18 units carrying (1 + P)
+* times the PTAT current; R3 = 176 units, code k taps 176 - k units, so code 1000 sits at 168
 XR2B_1 B R2B_287 VSS rhigh w=3u l=8u
 XR2B_2 R2B_287 R2B_286 VSS rhigh w=3u l=8u
 XR2B_3 R2B_286 R2B_285 VSS rhigh w=3u l=8u
@@ -714,8 +674,6 @@ XR2F_141 R2F_4 R2F_3 VSS rhigh w=3u l=8u
 XR2F_142 R2F_3 R2F_2 VSS rhigh w=3u l=8u
 XR2F_143 R2F_2 R2F_1 VSS rhigh w=3u l=8u
 XR2F_144 R2F_1 VSS VSS rhigh w=3u l=8u
-
-* R1 = 18 units, carries (1 + P) times the PTAT current
 XR1_1 E R1_17 VSS rhigh w=3u l=8u
 XR1_2 R1_17 R1_16 VSS rhigh w=3u l=8u
 XR1_3 R1_16 R1_15 VSS rhigh w=3u l=8u
@@ -734,8 +692,6 @@ XR1_15 R1_4 R1_3 VSS rhigh w=3u l=8u
 XR1_16 R1_3 R1_2 VSS rhigh w=3u l=8u
 XR1_17 R1_2 R1_1 VSS rhigh w=3u l=8u
 XR1_18 R1_1 VSS VSS rhigh w=3u l=8u
-
-* R3 string, 176 units; code k taps 176 - k units, so code 1000 sits at 168
 XR3_1 T0 T1 VSS rhigh w=3u l=8u
 XR3_2 T1 T2 VSS rhigh w=3u l=8u
 XR3_3 T2 T3 VSS rhigh w=3u l=8u
@@ -913,20 +869,17 @@ XR3_174 R3_3 R3_2 VSS rhigh w=3u l=8u
 XR3_175 R3_2 R3_1 VSS rhigh w=3u l=8u
 XR3_176 R3_1 VSS VSS rhigh w=3u l=8u
 
-* op-amp input pair, 160 um2 each for offset; B drives the non-inverting side
-XMNA D1 A TAIL VSS sg13_lv_nmos w=20u l=8u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
-XMNB D2 B TAIL VSS sg13_lv_nmos w=20u l=8u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
+* op-amp input pair, 2 fingers of 10/8 um a side, 160 um2 each for offset;
+* B drives the non-inverting side
+XMNA_1 D1 A TAIL VSS sg13_lv_nmos w=10u l=8u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+XMNA_2 D1 A TAIL VSS sg13_lv_nmos w=10u l=8u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+XMNB_1 D2 B TAIL VSS sg13_lv_nmos w=10u l=8u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
+XMNB_2 D2 B TAIL VSS sg13_lv_nmos w=10u l=8u as=3e-12 ad=3e-12 ps=20.6u pd=20.6u
 
-* node A capacitor, 15 pF: with the junctions off, R2A C_A must exceed R2B C_B so that
-* the positive path through A never wins (else the loop oscillates while it starts)
-XCA A VSS cap_cmim w=100u l=100u
-
-* wire loads
-XWPG PG VSS cparasitic c=60f
-XWA A VSS cparasitic c=40f
-XWB B VSS cparasitic c=40f
-XWE E VSS cparasitic c=60f
-XWF F VSS cparasitic c=40f
-XWT0 T0 VSS cparasitic c=50f
-XWTAIL TAIL VSS cparasitic c=10f
+* node A capacitor, 4 units of 50 x 50 um (15 pF): with the junctions off,
+* R2A C_A must exceed R2B C_B so that the positive path through A never wins
+XCA_1 A VSS cap_cmim w=50u l=50u
+XCA_2 A VSS cap_cmim w=50u l=50u
+XCA_3 A VSS cap_cmim w=50u l=50u
+XCA_4 A VSS cap_cmim w=50u l=50u
 .ends qbg_core

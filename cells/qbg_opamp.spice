@@ -1,5 +1,5 @@
 * qbg_opamp: core loop amplifier
-.subckt qbg_opamp VDD VSS D1 D2 TAIL PG PD PD_B
+.subckt qbg_opamp VDD VSS D1 D2 TAIL PG VCP PD PD_B
 
 * bias, VSG of XMBP over XRB, into the NBIAS diode
 * A PMOS with its gate at ground gave a bias that grew by 70 % from 1.08 to 1.32 V, and
@@ -17,6 +17,12 @@ XMBF NBF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd
 * tail, 1:1 from the diode
 XMT TAIL NBIAS NTF VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XMTF NTF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u ; short L, off in power-down
+
+* core cascode bias, a long PMOS diode on one tail unit: VCP sits one diode drop plus the
+* mirror's drain margin below VDD, tracking the mirror's own gate drive
+XMCP VCP VCP VDD VDD sg13_lv_pmos w=2u l=20u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XMCS VCP NBIAS NCF VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XMCF NCF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u ; short L, off in power-down
 
 * load mirror, long for matching (pair offset budget)
 XML1 D1 D1 VDD VDD sg13_lv_pmos w=4u l=10u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u

@@ -5,9 +5,9 @@
 XPDCTL VDD VSS PD PD_B PD_BUF qbg_pdctl
 
 * core, loop amplifier and start-up
-XCORE VDD VSS PD_BUF PG A B E D1 D2 TAIL IB_BUF
+XCORE VDD VSS PD_BUF PG VCP A B E D1 D2 TAIL IB_BUF
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 qbg_core
-XOPAMP VDD VSS D1 D2 TAIL PG PD_BUF PD_B qbg_opamp
+XOPAMP VDD VSS D1 D2 TAIL PG VCP PD_BUF PD_B qbg_opamp
 XSTART VDD VSS A PG PD_BUF PD_B qbg_startup
 
 * trim tap and output buffer

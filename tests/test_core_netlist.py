@@ -29,5 +29,15 @@ def test_ratio_branches():
     text = load_writer().netlist()
     count = lambda prefix: sum(line.startswith(prefix) for line in text.splitlines())
     assert (count("XR2B_"), count("XR2A_"), count("XR2F_"), count("XR1_")) == (288, 96, 144, 18)
-    assert (count("XM1_"), count("XM2_"), count("XM3_"), count("XM4_")) == (3, 1, 2, 1)
-    assert (count("XQ1_"), count("XQ2_"), count("XQ3_")) == (32, 64, 64)
+    assert (count("XM1_"), count("XM2_"), count("XM3_"), count("XM4_"), count("XM6_")) == (6, 2, 4, 2, 1)
+    assert (count("XM1C_"), count("XM2C_"), count("XM3C_"), count("XM4C_"), count("XM6C_")) == (6, 2, 4, 2, 1)
+    assert (count("XQ1_"), count("XQ2_"), count("XQ3_")) == (4, 32, 64)
+    assert text.count("Nx=8 ") == 100
+
+
+def test_every_mirror_half_has_its_cascode():
+    lines = [line.split() for line in load_writer().netlist().splitlines() if line.startswith("XM")]
+    halves = {line[0]: line for line in lines if not line[0].startswith(("XMH", "XMN")) and "C_" not in line[0]}
+    for name, half in halves.items():
+        cascode = next(line for line in lines if line[0] == name.replace("_", "C_", 1))
+        assert cascode[3] == half[1] and cascode[2] == "VCP" and half[2] == "PG"

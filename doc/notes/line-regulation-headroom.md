@@ -36,4 +36,18 @@ The op-amp bias was then made nearly independent of the supply for the PSRR (see
 | 3. header 30/1 um | 5.33 mV/V |
 | 4. final bias sizes (kept) | 5.39 mV/V |
 
-The core alone gives most of it: in attempt 3, VCORE rises by 1.34 mV from 1.08 to 1.32 V, and VREF by 1.28 mV. The slope is 9 mV/V at the bottom and 5 mV/V at the top. The sign follows the difference in drain voltage between M4 (T0 at 0.63 V) and M2 (node B): M4 has 0.14 V less at fast_hot, about the same at typical and more at slow_cold, where the figure is lowest. The likely fix is to hold the drains of all mirror outputs at one voltage, for example with cascodes whose gates track the larger of T0 and node B. It is not built, so the row stays open.
+The core alone gives most of it: in attempt 3, VCORE rises by 1.34 mV from 1.08 to 1.32 V, and VREF by 1.28 mV. The sign follows the difference in drain voltage between M4 (T0 at 0.63 V) and M2 (node B), which is 0.14 V at fast_hot, about zero at typical and of the other sign at slow_cold, where the figure is lowest.
+
+## Attempt 5: one cascode on every mirror output
+
+A diagnostic copy of the dc bench at fast_hot split the term. At 1.08 V, M4 (10/25 um) sat at 0.44 V with a saturation voltage of 0.29 V and an output conductance of 33 nS at 1.44 uA, against 13 nS for M2 at 0.58 V. The op-amp offset V(A) - V(B) moved by 0.04 mV over the supply range, which is 0.17 mV of VREF, so the mirror ratio carried about 1.1 mV of the 1.29 mV.
+
+Every mirror output now has the same low-voltage cascode, so all drains of the mirror sit at one voltage whatever T0 and node B do. The mirror is drawn in half units of 9/25 um (1.8 times the old width a unit, for a saturation voltage of 0.24 V), each with a 20/1 um cascode whose gate VCP comes from a 2/20 um PMOS diode on one op-amp tail unit. At fast_hot and 1.08 V this leaves 0.29 V across the mirror and 0.15 V across the cascode of M4, both saturated, and the ratio I(M4) / I(M2) changes by 0.005 % from 1.08 to 1.32 V (budget 0.1 %).
+
+| Corner | Line regulation (line bench, schematic) |
+|---|---|
+| fast_hot | 2.48 mV/V |
+| typical | 1.36 mV/V |
+| slow_cold | 0.92 mV/V |
+
+The wider gates add about 9 pF to PG. With the Miller capacitor unchanged at 12 pF the loop bench gives 55.4 deg at typical and 56.6 deg at slow_cold (70.0 and 72.8 deg before).
