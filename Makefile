@@ -2,12 +2,14 @@
 
 CONFIG := signoff/quasibandgap.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CORE_CONFIG := signoff/qbg_core.toml
 
 # Fail a recipe when any command of a pipe fails
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all core typical test unit signoff pending spread300 steps clean
+.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian clean
 
 all: core
 
@@ -17,6 +19,24 @@ core: cells/qbg_core.spice
 cells/qbg_core.spice: cells/make_qbg_core.py
 	$(PYTHON) cells/make_qbg_core.py
 
+# Draw the core from the kit's PCells
+layout: build/gds/qbg_core.gds
+
+build/gds/qbg_core.gds: cells/make_qbg_core.py $(wildcard layout/*.py)
+	$(KLAYOUT_PYTHON) layout/qbg_core.py
+
+# Write the layout picture of the datasheet
+picture: build/gds/qbg_core.gds
+	$(KLAYOUT_PYTHON) layout/qbg_core.py doc/qbg_core.png
+
+build/extracted/qbg_core.spice: build/gds/qbg_core.gds
+	signoff extract $(CORE_CONFIG) qbg_core
+
+# Count the resistor units of the extracted core, and measure LU.b and the wide-metal spaces
+layoutcheck: build/extracted/qbg_core.spice
+	$(PYTHON) -m qbg.unitcount build/extracted/qbg_core.spice
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/qbg_core.gds qbg_core
+
 # Run the whole circuit at typical: VREF, supply current and TC
 typical: core
 	signoff sim $(CONFIG) dc --corner typical --samples 0
@@ -24,12 +44,13 @@ typical: core
 	signoff sim $(CONFIG) tc --corner typical
 
 # Pass the tests: unit tests, the whole sign-off, then the open items
-test: unit signoff pending
+test: unit layoutcheck signoff pending
 
 unit: core
 	$(PYTHON) -m pytest -q tests
 
-signoff: core
+signoff: core layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 pending:
@@ -48,6 +69,21 @@ steps: core
 		signoff sim $(CONFIG) loopstep --corner $$corner --samples 0; \
 		signoff sim $(CONFIG) bufferstep --corner $$corner --samples 0; \
 	done 2>&1 | tee runs/steps.txt
+
+# Record both loop margins at every corner, the AC analyses where Newton converges,
+# and a run at half the tone amplitude, in runs/
+tian: core
+	mkdir -p runs
+	{ for corner in typical slow_cold fast_hot; do \
+		for bench in loop buffer; do \
+			time signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1; \
+		done; \
+	done; \
+	for corner in typical slow_cold; do \
+		signoff sim $(CONFIG) loopac bufferac --corner $$corner --samples 0 -j 1; \
+	done; \
+	signoff sim $(CONFIG) loop buffer --corner typical --samples 0 -j 1 --at tone_scale=0.5; \
+	} 2>&1 | tee runs/tian.txt
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* loop: phase margin of the core's op-amp loop, cut at PG
+* loop: phase margin of the core's op-amp loop, cut at PG, from sine tones in a transient
 .include cells/qbg_pdctl.spice
 .include cells/qbg_core.spice
 .include cells/qbg_opamp.spice
@@ -8,63 +8,70 @@
 .include cells/quasibandgap.spice
 .include benches/load.spice
 .include benches/cuts.spice
-.include benches/nodeset.spice
 
-* supply through 10 Ohm
-Vsup sup 0 {vdd}
+* supply ramp through 10 Ohm
+Vsup sup 0 pwl(0 0 20u {vdd})
 Rsup sup vdd 10
 
 * pins through 1 kOhm, PD low, code 1000
-Vhigh high 0 {vdd}
+Vhigh high 0 pwl(0 0 20u {vdd})
 Rpd pd 0 1k
 Rt3 high t3 1k
 Rt2 t2 0 1k
 Rt1 t1 0 1k
 Rt0 t0 0 1k
 
-* The mirror side of the cut is named xdut.pg, so the nodeset for the gates still applies.
 XDUT vdd 0 pd t3 t2 t1 t0 vref pg_oa xdut.pg quasibandgap_pg_cut
 XLOAD vref 0 vref_load
 
-* Give the op-amp side of the cut the guess of PG too. Newton otherwise starts it at 0 V
-* and fails at slow_cold, and the transient fallback settles in a false state.
-.nodeset v(pg_oa)={0.612*guess_typ + 0.481*guess_cold + 0.729*guess_hot}
+* The loop gain is measured in a transient because at fast_hot no operating point converges
+* by Newton iteration, and an AC analysis after the transient fallback is wrong. Five tones
+* from a third to three times the crossover (79 to 117 kHz over the corners) follow power-up,
+* first as a voltage in series with the cut and then as a current into the mirror side.
+.param centre = 100k
+.param tone_scale = 1
+.param volt_amp = {tone_scale * 1m}
+.param curr_amp = {tone_scale * 20n}
+.param start = 80u
 
-* Tian probes, injecting into the mirror side
-Vprobe xdut.pg pg_oa dc 0 ac 1
-Iprobe 0 xdut.pg dc 0 ac 0
+* whole periods left to settle (s) and then measured (m) at each tone
+.param s1 = 1 m1 = 2
+.param s2 = 2 m2 = 2
+.param s3 = 2 m3 = 3
+.param s4 = 4 m4 = 6
+.param s5 = 6 m5 = 9
+.include benches/tones.spice
+
+* Tian probes: a 0 V source senses the probe current in series with the voltage
+* injection, and the current injection drives the mirror side
+Vprobe xdut.pg inj dc 0
+Binj inj pg_oa V = volt_amp * (tone(v1, v2, f1) + tone(v2, v3, f2) + tone(v3, v4, f3)
++ + tone(v4, v5, f4) + tone(v5, c1, f5))
+Biprobe 0 xdut.pg I = curr_amp * (tone(c1, c2, f1) + tone(c2, c3, f2) + tone(c3, c4, f3)
++ + tone(c4, c5, f4) + tone(c5, stop, f5))
 
 .control
-set wr_singlescale
-set wr_vecnames
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.e) v(xdut.pg) i(vprobe)
+tran 0.1u $&tend 0 $&tmax uic
 
-* check the operating point
-op
-let unbalance = abs(v(xdut.a) - v(xdut.b))
-if v(vref) > 0.5 & v(vref) < 0.7 & unbalance < 0.01 & v(xdut.e) > 0.03
-  print v(vref) v(xdut.pg)
+* operating state before the first tone
+meas tran volt avg v(vref) from=70u to=80u
+meas tran node_a avg v(xdut.a) from=70u to=80u
+meas tran node_b avg v(xdut.b) from=70u to=80u
+meas tran node_e avg v(xdut.e) from=70u to=80u
+if volt > 0.5 & volt < 0.7 & abs(node_a - node_b) < 0.01 & node_e > 0.03
+  echo "VREF before the tones: $&volt V"
 
-  * voltage injection, then current injection
-  ac dec 20 1 1g
-  set run1 = $curplot
-  alter @vprobe[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac dec 20 1 1g
-
-  * write both runs for the loop gain
-  let vx1_re = real({$run1}.v(xdut.pg))
-  let vx1_im = imag({$run1}.v(xdut.pg))
-  let ix1_re = real({$run1}.i(vprobe))
-  let ix1_im = imag({$run1}.i(vprobe))
-  let vx2_re = real(v(xdut.pg))
-  let vx2_im = imag(v(xdut.pg))
-  let ix2_re = real(i(vprobe))
-  let ix2_im = imag(i(vprobe))
-  wrdata loop.dat vx1_re vx1_im ix1_re ix1_im vx2_re vx2_im ix2_re ix2_im
+  * write the probe node voltage, the probe current and the tone plan
+  set wr_singlescale
+  set wr_vecnames
+  let vx = v(xdut.pg)
+  let ix = i(vprobe)
+  wrdata loop.txt vx ix
+  print f1 f2 f3 f4 f5 v1 v2 v3 v4 v5 c1 c2 c3 c4 c5 stop > plan.txt
+  print w1 w2 w3 w4 w5 volt_amp curr_amp >> plan.txt
 else
-  echo "no figure: the core is not in its operating state"
-  print v(vref) v(xdut.a) v(xdut.b) v(xdut.e)
+  echo "no figure: the core is not in its operating state before the tones"
 end
 .endc
 .end

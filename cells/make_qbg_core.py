@@ -21,13 +21,12 @@ STRINGS = [
     ("R3", "T0", R3_TOP, {R3_TOP - code: f"T{code}" for code in range(1, R3_TAPS)}),
 ]
 
-# Junctions: name, instances, Nx, collector and base, emitter; one Nx=8 device throughout
-# (it simulates as eight Nx=1 to 0.1 uV), so the array is one regular grid of 100
-JUNCTION_NX = 8
+# Junctions: name, instances, Nx, collector and base, emitter; the kit draws area mismatch
+# once an instance whatever Nx is, so the counts of Q1 and Q2 set the ΔVBE spread
 JUNCTIONS = [
-    ("Q1", 4, JUNCTION_NX, "A", "VSS"),
-    ("Q2", 4 * N, JUNCTION_NX, "B", "E"),
-    ("Q3", 4 * N * P, JUNCTION_NX, "F", "E"),
+    ("Q1", 32, 1, "A", "VSS"),
+    ("Q2", 64, 4, "B", "E"),
+    ("Q3", 64, 8, "F", "E"),
 ]
 
 # Mirror in half units: name, halves, drain, cascode source; the buffer bias is one half
@@ -128,7 +127,7 @@ def netlist():
         "* fast_hot and 1.08 V; the buffer bias M6 is one half unit",
         *mirror_lines(),
         "",
-        f"* junctions of Nx={JUNCTION_NX}, Q2 N times and Q3 P N times the Q1 area;",
+        "* junctions, Q2 N times and Q3 P N times the Q1 area, in many instances for the area mismatch;",
         "* selft=0 as 40 nA makes no self-heating",
         *junction_lines(),
         "",

@@ -41,44 +41,104 @@ XM4C_2 T0 VCP CT VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
 XM6_1 CI PG VDDM VDD sg13_lv_pmos w=9u l=25u as=2.7e-12 ad=2.7e-12 ps=18.6u pd=18.6u
 XM6C_1 IB_BUF VCP CI VDD sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6u pd=40.6u
 
-* junctions of Nx=8, Q2 N times and Q3 P N times the Q1 area;
+* junctions, Q2 N times and Q3 P N times the Q1 area, in many instances for the area mismatch;
 * selft=0 as 40 nA makes no self-heating
-XQ1_1 A A VSS VSS npn13G2 Nx=8 selft=0
-XQ1_2 A A VSS VSS npn13G2 Nx=8 selft=0
-XQ1_3 A A VSS VSS npn13G2 Nx=8 selft=0
-XQ1_4 A A VSS VSS npn13G2 Nx=8 selft=0
-XQ2_1 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_2 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_3 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_4 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_5 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_6 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_7 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_8 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_9 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_10 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_11 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_12 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_13 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_14 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_15 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_16 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_17 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_18 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_19 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_20 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_21 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_22 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_23 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_24 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_25 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_26 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_27 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_28 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_29 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_30 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_31 B B E VSS npn13G2 Nx=8 selft=0
-XQ2_32 B B E VSS npn13G2 Nx=8 selft=0
+XQ1_1 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_2 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_3 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_4 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_5 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_6 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_7 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_8 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_9 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_10 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_11 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_12 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_13 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_14 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_15 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_16 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_17 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_18 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_19 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_20 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_21 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_22 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_23 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_24 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_25 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_26 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_27 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_28 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_29 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_30 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_31 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_32 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ2_1 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_2 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_3 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_4 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_5 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_6 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_7 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_8 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_9 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_10 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_11 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_12 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_13 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_14 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_15 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_16 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_17 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_18 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_19 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_20 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_21 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_22 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_23 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_24 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_25 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_26 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_27 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_28 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_29 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_30 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_31 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_32 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_33 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_34 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_35 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_36 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_37 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_38 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_39 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_40 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_41 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_42 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_43 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_44 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_45 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_46 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_47 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_48 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_49 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_50 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_51 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_52 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_53 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_54 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_55 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_56 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_57 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_58 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_59 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_60 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_61 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_62 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_63 B B E VSS npn13G2 Nx=4 selft=0
+XQ2_64 B B E VSS npn13G2 Nx=4 selft=0
 XQ3_1 F F E VSS npn13G2 Nx=8 selft=0
 XQ3_2 F F E VSS npn13G2 Nx=8 selft=0
 XQ3_3 F F E VSS npn13G2 Nx=8 selft=0

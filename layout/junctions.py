@@ -1,8 +1,9 @@
 """qbg_core junction array"""
 
-import math
+import itertools
 import pathlib
 import sys
+from collections import namedtuple
 
 import klayout.db as db
 
@@ -18,74 +19,134 @@ DEVICE = "npn13G2"
 DUMMY = "dummy"
 NETS = ["A", "B", "E", "F", "VSS"]
 
+# Array shape: the smallest area whose longer side is at most ASPECT times the shorter
+ASPECT = 1.2
+
 # Wiring geometry, um
 TRACK = 0.38            # Metal2 track and Metal1 stub width, under the 0.39 um wide-metal limit
 TRACK_PITCH = 0.8
 TRACK_CLEARANCE = 0.3   # from the emitter strip, which is a wide Metal2 line
-COLUMN_GAP = 2.0        # between device columns, holds the substrate ties
+GAP = 2.0               # between devices in a row, holds the substrate ties
+ROW_SPACE = 0.4         # between rows, see placement()
 PIN_WIDTH = 2.0
 PIN_PITCH = 3.0
 BAR_WIDTH = 0.6
 BAR_CLEARANCE = 0.3     # from the first emitter finger
 CB_STUB_AT = 0.5        # along the collector strip, as a fraction
 EMITTER_STUB_AT = 0.2   # along the emitter strip
+GRID = 0.005
+
+Slot = namedtuple("Slot", "name nx left bottom")
 
 
-def grid_shape(total):
-    """Rows and columns of the active grid, both even and as near square as they come."""
-    best = None
-    for columns in range(2, total + 1, 2):
-        if total % columns or (total // columns) % 2:
-            continue
-        rows = total // columns
-        if best is None or abs(columns - rows) < abs(best[1] - best[0]):
-            best = (rows, columns)
-    if best is None:
-        raise ValueError(f"{total} junctions make no even grid")
-    return best
+def dummy_nx():
+    """Dummies take the smallest device of the set."""
+    return min(nx for _, _, nx, _, _ in core.JUNCTIONS)
 
 
-def arrangement(pitch_x=1.0, pitch_y=1.0):
-    """Group name at each active site (row, column), point-symmetric about the grid centre.
+def split(count, rows):
+    """count devices over rows as evenly as possible, larger rows first."""
+    return [count // rows + (1 if index < count % rows else 0) for index in range(rows)]
 
-    The first group of core.JUNCTIONS takes the pairs nearest the centre and the others
-    share the remaining pairs in proportion, ring by ring.
+
+def row_width(count, width):
+    return count * width + (count - 1) * GAP
+
+
+def shape(widths, height):
+    """Rows per half of each set: the smallest array that keeps within ASPECT.
+
+    widths maps Nx to the device width and height is the common device height, um.
     """
-    counts = {name: count for name, count, *_ in core.JUNCTIONS}
-    for name, count in counts.items():
+    halves = {}
+    for name, count, *_ in core.JUNCTIONS:
         if count % 2:
             raise ValueError(f"{name} has an odd count {count}")
-    rows, columns = grid_shape(sum(counts.values()))
+        halves[name] = count // 2
+    padding = 2 * (widths[dummy_nx()] + GAP)
 
-    # Order the pairs by distance from the centre
-    centre_row, centre_column = (rows - 1) / 2, (columns - 1) / 2
-    pairs = []
-    for row in range(rows):
-        for column in range(columns):
-            partner = (rows - 1 - row, columns - 1 - column)
-            if (row, column) < partner:
-                dy, dx = (row - centre_row) * pitch_y, (column - centre_column) * pitch_x
-                pairs.append((round(dx * dx + dy * dy, 6), round(math.atan2(dy, dx), 6),
-                              (row, column), partner))
-    pairs.sort()
+    best = None
+    choices = [range(1, halves[name] + 1) for name, *_ in core.JUNCTIONS]
+    for rows in itertools.product(*choices):
+        wide = 0.0
+        for (name, _, nx, _, _), number in zip(core.JUNCTIONS, rows):
+            wide = max(wide, row_width(split(halves[name], number)[0], widths[nx]) + padding)
+        tall = (2 * sum(rows) + 2) * (height + ROW_SPACE) - ROW_SPACE
+        if max(wide, tall) > ASPECT * min(wide, tall):
+            continue
+        if best is None or wide * tall < best[0] - 1e-6:
+            best = (wide * tall, rows)
+    if best is None:
+        raise ValueError("no array shape within the aspect limit")
+    return {name: number for (name, *_), number in zip(core.JUNCTIONS, best[1])}
 
-    # Give the centre pairs to the first group, the rest by largest remainder
-    names = list(counts)
-    order = [names[0]] * (counts[names[0]] // 2)
-    rest = {name: counts[name] // 2 for name in names[1:]}
-    total = sum(rest.values())
+
+def row_order(rows):
+    """Rows of the upper half from the centre out: (set name, count).
+
+    The first set of core.JUNCTIONS takes the rows at the centre, and the others are
+    interleaved by largest remainder, which spreads each set evenly from the centre out.
+    """
+    names = [name for name, *_ in core.JUNCTIONS]
+    counts = {name: count // 2 for name, count, *_ in core.JUNCTIONS}
+    queues = {name: split(counts[name], rows[name]) for name in names}
+    order = [(names[0], count) for count in queues[names[0]]]
+
+    rest = names[1:]
+    total = sum(rows[name] for name in rest)
     given = {name: 0 for name in rest}
     for step in range(total):
-        due = {name: (step + 1) * rest[name] / total - given[name] for name in rest}
+        due = {name: (step + 1) * rows[name] / total - given[name] for name in rest}
         name = max(rest, key=lambda key: (due[key], -names.index(key)))
+        order.append((name, queues[name][given[name]]))
         given[name] += 1
-        order.append(name)
+    return order
 
-    sites = {}
-    for name, (_, _, site, partner) in zip(order, pairs):
-        sites[site] = name
-        sites[partner] = name
-    return rows, columns, sites
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def placement(widths, height):
+    """Every device of the array as a Slot, from the bottom row up, left to right.
+
+    left and bottom are the device's box corner in um from the array's lower-left
+    corner. Rows mirror about the horizontal centre line and each row is centred on
+    the vertical one, so every set has its centroid at the array centre.
+
+    Rows are kept ROW_SPACE apart, because devices of different widths never line up
+    from row to row, and the pSD of each device box would otherwise meet the row
+    above in slivers and notches under 0.31 um (pSD.a, pSD.b). A pSD sheet over the
+    whole array closes them too, but Magic then no longer finds the npn13G2.
+    """
+    nx_of = {name: nx for name, _, nx, _, _ in core.JUNCTIONS}
+    small = dummy_nx()
+    half = row_order(shape(widths, height))
+    rows = list(reversed(half)) + half
+
+    # Fix the array width by the widest row with one dummy at each end
+    pad = widths[small] + GAP
+    width = max(row_width(count, widths[nx_of[name]]) + 2 * pad for name, count in rows)
+
+    slots = []
+    for index, row in enumerate([(DUMMY, 0)] + rows + [(DUMMY, 0)]):
+        name, count = row
+        if name == DUMMY:
+            count = int((width + GAP) // (widths[small] + GAP) + 1e-9)
+            devices = [(DUMMY, small)] * count
+        else:
+            active = row_width(count, widths[nx_of[name]])
+
+            # Fill each end with dummies up to the array width
+            ends = max(1, int((width - active) / 2 // pad + 1e-9))
+            devices = ([(DUMMY, small)] * ends + [(name, nx_of[name])] * count
+                       + [(DUMMY, small)] * ends)
+        span = sum(widths[nx] for _, nx in devices) + (len(devices) - 1) * GAP
+        x = snap((width - span) / 2)
+        for name, nx in devices:
+            slots.append(Slot(name, nx, x, snap(index * (height + ROW_SPACE))))
+            x = snap(x + widths[nx] + GAP)
+    return slots
 
 
 def device_geometry(cell):
@@ -103,115 +164,125 @@ def device_geometry(cell):
 
 
 def nets_of(name):
-    """Collector-base and emitter nets of a group, dummies on VSS."""
+    """Collector-base and emitter nets of a set, dummies on VSS."""
     for group, _, _, cb, emitter in core.JUNCTIONS:
         if group == name:
             return cb, emitter
     return "VSS", "VSS"
 
 
+def variants(layout):
+    """One npn13G2 variant for each Nx of the set and of the dummies."""
+    sizes = sorted({nx for _, _, nx, _, _ in core.JUNCTIONS} | {dummy_nx()})
+    return {nx: kit.device(layout, DEVICE, Nx=nx) for nx in sizes}
+
+
 def draw(layout):
     top = layout.create_cell(CELL)
-    nx = {nx for _, _, nx, _, _ in core.JUNCTIONS}
-    if len(nx) != 1:
-        raise ValueError("the array needs one device size")
-    npn = kit.device(layout, DEVICE, Nx=nx.pop())
+    npn = variants(layout)
     tie = kit.device(layout, "ptap1")
-    box = npn.dbbox()
     tie_box = tie.dbbox()
-    collector, base, emitter, first_finger = device_geometry(npn)
-    width, height = box.width(), box.height()
-    pitch_x = width + COLUMN_GAP
+    boxes = {nx: cell.dbbox() for nx, cell in npn.items()}
+    geometry = {nx: device_geometry(cell) for nx, cell in npn.items()}
+    heights = {round(box.height(), 3) for box in boxes.values()}
+    bottoms = {round(box.bottom, 3) for box in boxes.values()}
+    if len(heights) != 1 or len(bottoms) != 1:
+        raise ValueError("the npn13G2 variants differ in height")
+    height, bottom = heights.pop(), bottoms.pop()
+    slots = placement({nx: box.width() for nx, box in boxes.items()}, height)
 
-    rows, columns, sites = arrangement(pitch_x, height)
-    all_rows, all_columns = rows + 2, columns + 2
-
-    # Set the track heights from a device origin
-    emitter_track = emitter.top + TRACK_CLEARANCE + TRACK / 2
-    track_y = {"E": emitter_track}
-    for index, net in enumerate(["A", "B", "F"]):
-        track_y[net] = emitter_track + (index + 1) * TRACK_PITCH
-    vss_track = emitter.bottom - TRACK_CLEARANCE - TRACK / 2
-    reach = height + base.bottom - 0.22 - TRACK / 2
-    if max(track_y.values()) > reach:
+    # Set the track heights from a device origin, the same for every Nx
+    emitters = {(round(g[2].bottom, 3), round(g[2].top, 3)) for g in geometry.values()}
+    if len(emitters) != 1:
+        raise ValueError("the npn13G2 variants differ in emitter height")
+    emitter_bottom, emitter_top = emitters.pop()
+    emitter_track = emitter_top + TRACK_CLEARANCE + TRACK / 2
+    cb_track = emitter_track + TRACK_PITCH
+    vss_track = emitter_bottom - TRACK_CLEARANCE - TRACK / 2
+    reach = height + min(g[1].bottom for g in geometry.values()) - 0.22 - TRACK / 2
+    if cb_track > reach:
         raise ValueError("tracks do not fit between the rows")
 
-    # Put the pin columns on the left, then the device columns with a tie gap each side
+    # Put the pin columns on the left, then the array after a tie gap
     pin_x = {net: index * PIN_PITCH for index, net in enumerate(NETS)}
-    array_left = len(NETS) * PIN_PITCH - (PIN_PITCH - PIN_WIDTH) + COLUMN_GAP
-    right = array_left + all_columns * pitch_x
-    top_edge = all_rows * height
-
-    def origin(row, column):
-        return array_left + column * pitch_x - box.left, row * height - box.bottom
-
-    def track(net, y):
-        kit.rect(top, "Metal2", 0, y - TRACK / 2, right, y + TRACK / 2)
-        left = pin_x[net]
-        kit.via_stack(top, db.DBox(left, y - TRACK / 2, left + PIN_WIDTH, y + TRACK / 2),
-                      "Metal2", "Metal3")
+    array_left = len(NETS) * PIN_PITCH - (PIN_PITCH - PIN_WIDTH) + GAP
+    top_edge = max(slot.bottom for slot in slots) + height
 
     def via1(x, y):
         kit.via_stack(top, db.DBox(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2),
                       "Metal1", "Metal2")
 
-    # Place the active grid inside a ring of dummies
-    bar_right = first_finger - BAR_CLEARANCE
-    bar_left = bar_right - BAR_WIDTH
-    cb_x = collector.left + CB_STUB_AT * collector.width()
-    emitter_x = emitter.left + EMITTER_STUB_AT * emitter.width()
-    for row in range(all_rows):
-        for column in range(all_columns):
-            name = sites.get((row - 1, column - 1), DUMMY)
-            cb_net, emitter_net = nets_of(name)
-            x, y = origin(row, column)
-            kit.place(top, npn, x, y)
+    # Group the slots by row
+    rows = {}
+    for slot in slots:
+        rows.setdefault(slot.bottom, []).append(slot)
 
-            # Tie collector to base around the emitter fingers
+    for row_bottom, row in sorted(rows.items()):
+        y = row_bottom - bottom
+        right = array_left + max(slot.left + boxes[slot.nx].width() for slot in row)
+        active = [slot.name for slot in row if slot.name != DUMMY]
+        used = {"VSS"}
+
+        for slot in row:
+            collector, base, emitter, first_finger = geometry[slot.nx]
+            x = array_left + slot.left - boxes[slot.nx].left
+            kit.place(top, npn[slot.nx], x, y)
+            cb_net, emitter_net = nets_of(slot.name)
+
+            # Tie collector to base beside the emitter fingers
+            bar_right = first_finger - BAR_CLEARANCE
+            bar_left = bar_right - BAR_WIDTH
             kit.rect(top, "Metal1", x + bar_left, y + base.bottom, x + bar_right, y + collector.top)
 
-            if name == DUMMY:
+            emitter_x = x + emitter.left + EMITTER_STUB_AT * emitter.width()
+            if slot.name == DUMMY:
                 # Short the emitter to the bar, then take it down to VSS
                 kit.rect(top, "Metal2", x + bar_left, y + emitter.bottom, x + emitter.left, y + emitter.top)
                 middle = (emitter.bottom + emitter.top) / 2
                 kit.via_stack(top, db.DBox(x + bar_left, y + middle - BAR_WIDTH / 2,
                                            x + bar_right, y + middle + BAR_WIDTH / 2),
                               "Metal1", "Metal2")
-                kit.rect(top, "Metal2", x + emitter_x - TRACK / 2, y + vss_track,
-                         x + emitter_x + TRACK / 2, y + emitter.bottom + 0.1)
+                kit.rect(top, "Metal2", emitter_x - TRACK / 2, y + vss_track,
+                         emitter_x + TRACK / 2, y + emitter.bottom + 0.1)
                 continue
 
             # Run the collector stub up to its track
-            target = y + track_y[cb_net]
-            kit.rect(top, "Metal1", x + cb_x - TRACK / 2, y + collector.bottom,
-                     x + cb_x + TRACK / 2, target + TRACK / 2)
-            via1(x + cb_x, target)
+            cb_x = x + collector.left + CB_STUB_AT * collector.width()
+            kit.rect(top, "Metal1", cb_x - TRACK / 2, y + collector.bottom,
+                     cb_x + TRACK / 2, y + cb_track + TRACK / 2)
+            via1(cb_x, y + cb_track)
+            used.add(cb_net)
 
             # Take the emitter straight up to E, or down to VSS
             if emitter_net == "E":
-                kit.rect(top, "Metal2", x + emitter_x - TRACK / 2, y + emitter.top - 0.1,
-                         x + emitter_x + TRACK / 2, y + emitter_track)
+                kit.rect(top, "Metal2", emitter_x - TRACK / 2, y + emitter.top - 0.1,
+                         emitter_x + TRACK / 2, y + emitter_track)
+                used.add("E")
             elif emitter_net == "VSS":
-                kit.rect(top, "Metal2", x + emitter_x - TRACK / 2, y + vss_track,
-                         x + emitter_x + TRACK / 2, y + emitter.bottom + 0.1)
+                kit.rect(top, "Metal2", emitter_x - TRACK / 2, y + vss_track,
+                         emitter_x + TRACK / 2, y + emitter.bottom + 0.1)
             else:
                 raise ValueError(f"no track for emitter net {emitter_net}")
 
-    # Draw VSS tracks in every row and the others above each active row
-    for row in range(all_rows):
-        y = origin(row, 0)[1]
-        track("VSS", y + vss_track)
-        if 1 <= row <= rows:
-            for net, offset in track_y.items():
-                track(net, y + offset)
+        if len({nets_of(name) for name in active}) > 1:
+            raise ValueError("a row holds more than one set")
 
-    # Place substrate ties in every column gap, on the VSS track
-    for row in range(all_rows):
-        y = origin(row, 0)[1] + vss_track
-        for gap in range(all_columns + 1):
-            x = array_left + gap * pitch_x - COLUMN_GAP / 2
-            kit.place(top, tie, x - tie_box.center().x, y - tie_box.center().y)
-            kit.via_stack(top, db.DBox(x - 0.25, y - TRACK / 2, x + 0.25, y + TRACK / 2),
+        # Draw the row's tracks out to the pin columns
+        heights_of = {"VSS": vss_track, "E": emitter_track}
+        for net in sorted(used):
+            offset = heights_of.get(net, cb_track)
+            middle = y + offset
+            kit.rect(top, "Metal2", 0, middle - TRACK / 2, right, middle + TRACK / 2)
+            kit.via_stack(top, db.DBox(pin_x[net], middle - TRACK / 2,
+                                       pin_x[net] + PIN_WIDTH, middle + TRACK / 2),
+                          "Metal2", "Metal3")
+
+        # Place substrate ties in the gaps between devices, on the VSS track
+        for left, right_slot in zip(row, row[1:]):
+            gap_x = array_left + (left.left + boxes[left.nx].width() + right_slot.left) / 2
+            middle = y + vss_track
+            kit.place(top, tie, gap_x - tie_box.center().x, middle - tie_box.center().y)
+            kit.via_stack(top, db.DBox(gap_x - 0.25, middle - TRACK / 2, gap_x + 0.25, middle + TRACK / 2),
                           "Metal1", "Metal2")
 
     # Draw the pin columns over the whole height

@@ -4,7 +4,8 @@ import sys
 
 from qbg import MeasurementError
 from qbg.drift import line_mv_per_v
-from qbg.loop import check_converged_log, phase_margin, read_loop_gain
+from qbg.loop import (check_converged_log, margin_from_tones, phase_margin, read_loop_gain,
+                      read_tone_plan, tone_loop_gain)
 from qbg.step import step_figures
 from qbg.trim import cover_sides
 from qbg.wakeup import settle_time
@@ -33,6 +34,12 @@ def loop(path, log):
     return {"pm_deg": margin, "crossover_khz": crossover / 1e3}
 
 
+def tian(path, plan):
+    time, vx, ix = read_columns(path, ("time", "vx", "ix"))
+    margin, crossover = margin_from_tones(*tone_loop_gain(time, vx, ix, read_tone_plan(plan)))
+    return {"pm_deg": margin, "crossover_khz": crossover / 1e3}
+
+
 # the step benches step their loop 150 us after power-up
 STEP_AT = 150e-6
 
@@ -44,7 +51,8 @@ def step(path):
 
 # kind: (function, its files)
 KINDS = {"wakeup": (wakeup, "FILE"), "line": (line, "FILE"), "trim": (trim, "FILE"),
-         "loop": (loop, "FILE LOG"), "step": (step, "FILE")}
+         "loop": (loop, "FILE LOG"), "tian": (tian, "FILE PLAN"),
+         "step": (step, "FILE")}
 
 
 def main(arguments):

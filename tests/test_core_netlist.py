@@ -31,8 +31,8 @@ def test_ratio_branches():
     assert (count("XR2B_"), count("XR2A_"), count("XR2F_"), count("XR1_")) == (288, 96, 144, 18)
     assert (count("XM1_"), count("XM2_"), count("XM3_"), count("XM4_"), count("XM6_")) == (6, 2, 4, 2, 1)
     assert (count("XM1C_"), count("XM2C_"), count("XM3C_"), count("XM4C_"), count("XM6C_")) == (6, 2, 4, 2, 1)
-    assert (count("XQ1_"), count("XQ2_"), count("XQ3_")) == (4, 32, 64)
-    assert text.count("Nx=8 ") == 100
+    assert (count("XQ1_"), count("XQ2_"), count("XQ3_")) == (32, 64, 64)
+    assert (text.count("Nx=1 "), text.count("Nx=4 "), text.count("Nx=8 ")) == (32, 64, 64)
 
 
 def test_every_mirror_half_has_its_cascode():

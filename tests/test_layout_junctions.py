@@ -18,63 +18,111 @@ def drawn():
     return layout, cell, pins
 
 
+@pytest.fixture(scope="module")
+def footprint():
+    """Device widths by Nx and the common height, um, from the kit's PCells."""
+    layout = kit.new_layout()
+    boxes = {nx: cell.dbbox() for nx, cell in junctions.variants(layout).items()}
+    return {nx: box.width() for nx, box in boxes.items()}, boxes[junctions.dummy_nx()].height()
+
+
+@pytest.fixture(scope="module")
+def slots(footprint):
+    return junctions.placement(*footprint)
+
+
 def instances(cell, prefix):
     return [inst for inst in cell.each_inst() if inst.cell.name.startswith(prefix)]
 
 
-def test_npn_count_and_size(drawn):
+def test_npn_counts_by_size(drawn, slots):
     _, cell, _ = drawn
     npn = instances(cell, "npn13G2")
-    active = sum(count for _, count, *_ in core.JUNCTIONS)
-    rows, columns = junctions.grid_shape(active)
-    print(f"{len(npn)} npn13G2 for {active} junctions in a {rows} x {columns} grid with a dummy ring")
-    assert len(npn) == (rows + 2) * (columns + 2)
-    assert {inst.cell.pcell_parameters_by_name()["Nx"] for inst in npn} == {core.JUNCTION_NX}
+    found = collections.Counter(inst.cell.pcell_parameters_by_name()["Nx"] for inst in npn)
+    wanted = collections.Counter()
+    for _, count, nx, _, _ in core.JUNCTIONS:
+        wanted[nx] += count
+    dummies = sum(1 for slot in slots if slot.name == junctions.DUMMY)
+    wanted[junctions.dummy_nx()] += dummies
+    print(f"npn13G2 by Nx: {dict(sorted(found.items()))}, {dummies} of them dummies")
+    assert found == wanted
 
 
-def test_substrate_ties_inside(drawn):
+def test_slots_hold_every_junction(slots):
+    counts = collections.Counter(slot.name for slot in slots)
+    for name, count, nx, _, _ in core.JUNCTIONS:
+        print(f"{name}: {counts[name]} slots")
+        assert counts[name] == count
+        assert {slot.nx for slot in slots if slot.name == name} == {nx}
+
+
+def test_drawn_where_placed(drawn, slots, footprint):
     _, cell, _ = drawn
-    ties = instances(cell, "ptap1")
-    npn = instances(cell, "npn13G2")
-    print(f"{len(ties)} substrate ties")
-    assert len(ties) >= len(npn)
-    array = collections.Counter()
-    for inst in npn:
-        array[inst.dbbox().left] += 1
-    inside = [inst for inst in ties if min(array) < inst.dbbox().center().x < max(array)]
-    assert inside
+    boxes = sorted((round(inst.dbbox().left, 3), round(inst.dbbox().bottom, 3), round(inst.dbbox().width(), 3))
+                   for inst in instances(cell, "npn13G2"))
+    widths = footprint[0]
+    shift = min(box[0] for box in boxes)
+    planned = sorted((round(slot.left + shift, 3), round(slot.bottom, 3), round(widths[slot.nx], 3))
+                     for slot in slots)
+    assert boxes == planned
 
 
-def test_arrangement_counts():
-    rows, columns, sites = junctions.arrangement(21.65, 7.11)
-    counts = collections.Counter(sites.values())
-    assert len(sites) == rows * columns
-    assert counts == {name: count for name, count, *_ in core.JUNCTIONS}
+def test_rows_mirror_about_the_centre(slots):
+    rows = collections.defaultdict(list)
+    for slot in slots:
+        rows[slot.bottom].append(slot.name)
+    order = [rows[bottom] for bottom in sorted(rows)]
+    sets = [next((name for name in row if name != junctions.DUMMY), junctions.DUMMY) for row in order]
+    print("rows, bottom up:", " ".join(sets))
+    assert order == order[::-1]
+    assert sets[0] == sets[-1] == junctions.DUMMY
+    middle = len(sets) // 2
+    assert sets[middle - 1] == sets[middle] == core.JUNCTIONS[0][0]
+    for row in order[1:-1]:
+        assert row[0] == row[-1] == junctions.DUMMY
+        assert len(set(row) - {junctions.DUMMY}) == 1
 
 
-def test_centroids_at_the_centre(drawn):
-    _, cell, _ = drawn
-    npn = instances(cell, "npn13G2")
-    xs = sorted({inst.dcplx_trans.disp.x for inst in npn})
-    ys = sorted({inst.dcplx_trans.disp.y for inst in npn})
-    rows, columns, sites = junctions.arrangement(xs[1] - xs[0], ys[1] - ys[0])
-    assert (len(ys), len(xs)) == (rows + 2, columns + 2)
-
-    centre = ((xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2)
+def test_centroids_at_the_centre(slots, footprint):
+    widths, height = footprint
+    left = min(slot.left for slot in slots)
+    right = max(slot.left + widths[slot.nx] for slot in slots)
+    top = max(slot.bottom for slot in slots) + height
+    centre = ((left + right) / 2, top / 2)
     groups = collections.defaultdict(list)
-    for inst in npn:
-        place = (ys.index(inst.dcplx_trans.disp.y) - 1, xs.index(inst.dcplx_trans.disp.x) - 1)
-        groups[sites.get(place, junctions.DUMMY)].append(inst.dcplx_trans.disp)
+    for slot in slots:
+        groups[slot.name].append((slot.left + widths[slot.nx] / 2, slot.bottom + height / 2))
     for name, points in groups.items():
-        x = sum(point.x for point in points) / len(points)
-        y = sum(point.y for point in points) / len(points)
-        print(f"{name}: {len(points)} at ({x - centre[0]:+.3f}, {y - centre[1]:+.3f}) from the centre")
-        assert abs(x - centre[0]) < 1e-3 and abs(y - centre[1]) < 1e-3
+        x = sum(point[0] for point in points) / len(points)
+        y = sum(point[1] for point in points) / len(points)
+        print(f"{name}: {len(points)} at ({x - centre[0]:+.4f}, {y - centre[1]:+.4f}) from the centre")
+        assert abs(x - centre[0]) < junctions.GRID and abs(y - centre[1]) < junctions.GRID
 
-    # Q1 holds the sites next to the centre
-    nearest = min(groups[core.JUNCTIONS[0][0]],
-                  key=lambda point: abs(point.x - centre[0]) + abs(point.y - centre[1]))
-    assert abs(nearest.x - centre[0]) < xs[1] - xs[0] and abs(nearest.y - centre[1]) < ys[1] - ys[0]
+
+def test_array_nearly_square(drawn):
+    _, cell, _ = drawn
+    npn = instances(cell, "npn13G2")
+    box = kit.db.DBox()
+    for inst in npn:
+        box += inst.dbbox()
+    print(f"array {box.width():.2f} x {box.height():.2f} um")
+    assert max(box.width(), box.height()) <= junctions.ASPECT * min(box.width(), box.height())
+
+
+def test_substrate_ties_reach_every_device(drawn):
+    _, cell, _ = drawn
+    ties = [inst.dbbox().center() for inst in instances(cell, "ptap1")]
+    npn = instances(cell, "npn13G2")
+    print(f"{len(ties)} substrate ties for {len(npn)} npn13G2")
+    worst = 0.0
+    for inst in npn:
+        box = inst.dbbox()
+        corners = [kit.db.DPoint(box.left, box.bottom), kit.db.DPoint(box.left, box.top),
+                   kit.db.DPoint(box.right, box.bottom), kit.db.DPoint(box.right, box.top)]
+        far = max(min(corner.distance(tie) for tie in ties) for corner in corners)
+        worst = max(worst, far)
+    print(f"farthest device corner from a tie: {worst:.2f} um")
+    assert worst < 20.0
 
 
 def test_pins_hold_the_group_nets(drawn):
@@ -98,7 +146,7 @@ def test_pins_on_metal3(drawn):
             assert (probe - metal3).is_empty(), net
 
 
-def test_nothing_on_metal4_or_above(drawn):
+def test_nothing_on_via3_or_above(drawn):
     layout, cell, _ = drawn
     for name in ["Via3", "Metal4", "Via4", "Metal5"]:
         assert kit.db.Region(cell.begin_shapes_rec(kit.layer(layout, name))).is_empty(), name

@@ -1,0 +1,71 @@
+* loopac: phase margin of the core's op-amp loop, cut at PG, by AC analysis
+.include cells/qbg_pdctl.spice
+.include cells/qbg_core.spice
+.include cells/qbg_opamp.spice
+.include cells/qbg_startup.spice
+.include cells/qbg_trim.spice
+.include cells/qbg_buffer.spice
+.include cells/quasibandgap.spice
+.include benches/load.spice
+.include benches/cuts.spice
+.include benches/powerup.spice
+
+* supply through 10 Ohm, ramped from 0 V in the power-up transient
+Vsup src 0 {vdd}
+Vramp src sup dc 0 pwl(0 {vdd * powerup} 20u 0)
+Rsup sup vdd 10
+
+* pins through 1 kOhm, PD low, code 1000
+Vhigh high 0 pwl(0 {vdd * (1 - powerup)} 20u {vdd})
+Rpd pd 0 1k
+Rt3 high t3 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+
+* The mirror side of the cut is named xdut.pg, so the guess for the gates still applies.
+XDUT vdd 0 pd t3 t2 t1 t0 vref pg_oa xdut.pg quasibandgap_pg_cut
+XLOAD vref 0 vref_load
+
+* Give the op-amp side of the cut the guess of PG too. Newton otherwise starts it at 0 V
+* and fails at slow_cold.
+.nodeset v(pg_oa)={g_pg}
+
+* Tian probes, injecting into the mirror side
+Vprobe xdut.pg pg_oa dc 0 ac 1
+Iprobe 0 xdut.pg dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(xdut.a) v(xdut.b) v(xdut.e) v(xdut.pg) i(vprobe)
+
+* check the operating point
+op
+let unbalance = abs(v(xdut.a) - v(xdut.b))
+if v(vref) > 0.5 & v(vref) < 0.7 & unbalance < 0.01 & v(xdut.e) > 0.03
+  print v(vref) v(xdut.pg)
+
+  * voltage injection, then current injection
+  ac dec 20 1 1g
+  set run1 = $curplot
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 1 1g
+
+  * write both runs for the loop gain
+  let vx1_re = real({$run1}.v(xdut.pg))
+  let vx1_im = imag({$run1}.v(xdut.pg))
+  let ix1_re = real({$run1}.i(vprobe))
+  let ix1_im = imag({$run1}.i(vprobe))
+  let vx2_re = real(v(xdut.pg))
+  let vx2_im = imag(v(xdut.pg))
+  let ix2_re = real(i(vprobe))
+  let ix2_im = imag(i(vprobe))
+  wrdata loopac.dat vx1_re vx1_im ix1_re ix1_im vx2_re vx2_im ix2_re ix2_im
+else
+  echo "no figure: the core is not in its operating state"
+  print v(vref) v(xdut.a) v(xdut.b) v(xdut.e)
+end
+.endc
+.end

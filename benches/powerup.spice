@@ -1,0 +1,124 @@
+* Operating-point guesses for the macro instance xdut, from its own power-up
+* The core has false solutions, and Newton iteration converges only from close to the
+* operating state, which moves by 0.2 V between corners. Each deck therefore powers up
+* in a transient first, as the start-up does on the chip, and its settled nets become the
+* nodesets of the operating point that follows. The deck ramps its supply by
+* {vdd * powerup} over the first 20 us, and the .control section below sets powerup to 0
+* before the circuit is reset. One node a card, because ngspice drops part of a long
+* continued .nodeset.
+.param powerup = 1
+
+.param g_pg = 0 g_a = 0 g_b = 0 g_e = 0
+.param g_xcore_f = 0 g_t0 = 0 g_vcore = 0 g_vref = 0
+.param g_d1 = 0 g_d2 = 0 g_tail = 0 g_vcp = 0
+.param g_ib_buf = 0 g_xcore_vddm = 0 g_xcore_ca = 0 g_xcore_cb = 0
+.param g_xcore_cf = 0 g_xcore_ct = 0 g_xcore_ci = 0 g_xopamp_nbias = 0
+.param g_xopamp_nbs = 0 g_xopamp_nbx = 0 g_xstart_s = 0 g_xstart_npu = 0
+.param g_xbuf_tail = 0 g_xbuf_c1 = 0 g_xbuf_c2 = 0 g_xbuf_n1 = 0
+.param g_xbuf_d2 = 0 g_xbuf_x3 = 0
+
+.nodeset v(xdut.pg)={g_pg}
+.nodeset v(xdut.a)={g_a}
+.nodeset v(xdut.b)={g_b}
+.nodeset v(xdut.e)={g_e}
+.nodeset v(xdut.xcore.f)={g_xcore_f}
+.nodeset v(xdut.t0)={g_t0}
+.nodeset v(xdut.vcore)={g_vcore}
+.nodeset v(vref)={g_vref}
+.nodeset v(xdut.d1)={g_d1}
+.nodeset v(xdut.d2)={g_d2}
+.nodeset v(xdut.tail)={g_tail}
+.nodeset v(xdut.vcp)={g_vcp}
+.nodeset v(xdut.ib_buf)={g_ib_buf}
+.nodeset v(xdut.xcore.vddm)={g_xcore_vddm}
+.nodeset v(xdut.xcore.ca)={g_xcore_ca}
+.nodeset v(xdut.xcore.cb)={g_xcore_cb}
+.nodeset v(xdut.xcore.cf)={g_xcore_cf}
+.nodeset v(xdut.xcore.ct)={g_xcore_ct}
+.nodeset v(xdut.xcore.ci)={g_xcore_ci}
+.nodeset v(xdut.xopamp.nbias)={g_xopamp_nbias}
+.nodeset v(xdut.xopamp.nbs)={g_xopamp_nbs}
+.nodeset v(xdut.xopamp.nbx)={g_xopamp_nbx}
+.nodeset v(xdut.xstart.s)={g_xstart_s}
+.nodeset v(xdut.xstart.npu)={g_xstart_npu}
+.nodeset v(xdut.xbuf.tail)={g_xbuf_tail}
+.nodeset v(xdut.xbuf.c1)={g_xbuf_c1}
+.nodeset v(xdut.xbuf.c2)={g_xbuf_c2}
+.nodeset v(xdut.xbuf.n1)={g_xbuf_n1}
+.nodeset v(xdut.xbuf.d2)={g_xbuf_d2}
+.nodeset v(xdut.xbuf.x3)={g_xbuf_x3}
+
+.control
+* power up and settle for 60 us
+save v(xdut.pg) v(xdut.a) v(xdut.b) v(xdut.e) v(xdut.xcore.f) v(xdut.t0) v(xdut.vcore) v(vref)
+save v(xdut.d1) v(xdut.d2) v(xdut.tail) v(xdut.vcp) v(xdut.ib_buf) v(xdut.xcore.vddm) v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.cf) v(xdut.xcore.ct) v(xdut.xcore.ci)
+save v(xdut.xopamp.nbias) v(xdut.xopamp.nbs) v(xdut.xopamp.nbx) v(xdut.xstart.s) v(xdut.xstart.npu) v(xdut.xbuf.tail) v(xdut.xbuf.c1) v(xdut.xbuf.c2) v(xdut.xbuf.n1) v(xdut.xbuf.d2) v(xdut.xbuf.x3)
+tran 0.2u 60u 0 0.5u uic
+let last = length(time) - 1
+
+* keep the settled nets as guesses
+let g_pg = v(xdut.pg)[last]
+let g_a = v(xdut.a)[last]
+let g_b = v(xdut.b)[last]
+let g_e = v(xdut.e)[last]
+let g_xcore_f = v(xdut.xcore.f)[last]
+let g_t0 = v(xdut.t0)[last]
+let g_vcore = v(xdut.vcore)[last]
+let g_vref = v(vref)[last]
+let g_d1 = v(xdut.d1)[last]
+let g_d2 = v(xdut.d2)[last]
+let g_tail = v(xdut.tail)[last]
+let g_vcp = v(xdut.vcp)[last]
+let g_ib_buf = v(xdut.ib_buf)[last]
+let g_xcore_vddm = v(xdut.xcore.vddm)[last]
+let g_xcore_ca = v(xdut.xcore.ca)[last]
+let g_xcore_cb = v(xdut.xcore.cb)[last]
+let g_xcore_cf = v(xdut.xcore.cf)[last]
+let g_xcore_ct = v(xdut.xcore.ct)[last]
+let g_xcore_ci = v(xdut.xcore.ci)[last]
+let g_xopamp_nbias = v(xdut.xopamp.nbias)[last]
+let g_xopamp_nbs = v(xdut.xopamp.nbs)[last]
+let g_xopamp_nbx = v(xdut.xopamp.nbx)[last]
+let g_xstart_s = v(xdut.xstart.s)[last]
+let g_xstart_npu = v(xdut.xstart.npu)[last]
+let g_xbuf_tail = v(xdut.xbuf.tail)[last]
+let g_xbuf_c1 = v(xdut.xbuf.c1)[last]
+let g_xbuf_c2 = v(xdut.xbuf.c2)[last]
+let g_xbuf_n1 = v(xdut.xbuf.n1)[last]
+let g_xbuf_d2 = v(xdut.xbuf.d2)[last]
+let g_xbuf_x3 = v(xdut.xbuf.x3)[last]
+
+* reload the circuit with the guesses and a steady supply
+alterparam g_pg = $&g_pg
+alterparam g_a = $&g_a
+alterparam g_b = $&g_b
+alterparam g_e = $&g_e
+alterparam g_xcore_f = $&g_xcore_f
+alterparam g_t0 = $&g_t0
+alterparam g_vcore = $&g_vcore
+alterparam g_vref = $&g_vref
+alterparam g_d1 = $&g_d1
+alterparam g_d2 = $&g_d2
+alterparam g_tail = $&g_tail
+alterparam g_vcp = $&g_vcp
+alterparam g_ib_buf = $&g_ib_buf
+alterparam g_xcore_vddm = $&g_xcore_vddm
+alterparam g_xcore_ca = $&g_xcore_ca
+alterparam g_xcore_cb = $&g_xcore_cb
+alterparam g_xcore_cf = $&g_xcore_cf
+alterparam g_xcore_ct = $&g_xcore_ct
+alterparam g_xcore_ci = $&g_xcore_ci
+alterparam g_xopamp_nbias = $&g_xopamp_nbias
+alterparam g_xopamp_nbs = $&g_xopamp_nbs
+alterparam g_xopamp_nbx = $&g_xopamp_nbx
+alterparam g_xstart_s = $&g_xstart_s
+alterparam g_xstart_npu = $&g_xstart_npu
+alterparam g_xbuf_tail = $&g_xbuf_tail
+alterparam g_xbuf_c1 = $&g_xbuf_c1
+alterparam g_xbuf_c2 = $&g_xbuf_c2
+alterparam g_xbuf_n1 = $&g_xbuf_n1
+alterparam g_xbuf_d2 = $&g_xbuf_d2
+alterparam g_xbuf_x3 = $&g_xbuf_x3
+alterparam powerup = 0
+reset
+.endc

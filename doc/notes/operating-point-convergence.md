@@ -34,3 +34,5 @@ Two findings, from the psrr deck with the schematic netlist:
 - The psrr bench measures the 1 kHz ripple in a transient: 20 mV of ripple on the supply from 200 us, over one whole period, with VREF's and the supply pin's amplitudes from their products with sine and cosine. It gives 42.41 dB at typical against 42.38 dB by AC after Newton, and 40.5 dB at fast_hot, where a separate Fourier analysis of a 1.2 ms run also gave 40.5 dB.
 - The line bench steps the supply from 1.08 to 1.32 V in nine steps of 30 mV in one transient and samples the last 5 us of each level.
 - The loop and buffer benches keep their AC analyses. Their post step reads the ngspice log and gives no figure when an operating point came from the transient fallback, so at fast_hot the two margins are not measured and stay open. The benches loopstep and bufferstep step a 1 mV source in series with each loop after power-up and estimate the margin from the overshoot; they run at every corner so the estimate can be compared with the AC figure where both exist.
+
+The guesses picked by the supply were later replaced by guesses from each deck's own power-up, and the loop and buffer margins are now measured in a transient. The notes on operating-point guesses and on loop gain from a transient have those runs.
