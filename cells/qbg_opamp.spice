@@ -57,7 +57,7 @@ XRZ NCC PG VSS rhigh w=1u l=30u
 
 * power-down: PG and D2 to VDD, so the mirror and the second stage are off
 XMPG PG PD_B VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
-XMD2 D2 PD_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6u pd=2.6u
+XMD2 D2 PD_B VDD VDD sg13_lv_pmos w=1u l=1u as=0.3e-12 ad=0.3e-12 ps=2.6u pd=2.6u ; 1 um: a short one leaks 2 nA into D2 at fast_hot
 
 * wire loads
 XWD2 D2 VSS cparasitic c=20f
