@@ -80,7 +80,7 @@ tian: core
 		done; \
 	done; \
 	for corner in typical slow_cold; do \
-		signoff sim $(CONFIG) loopac bufferac --corner $$corner --samples 0 -j 1; \
+		signoff sim signoff/loopac.toml loopac bufferac --corner $$corner --samples 0 -j 1; \
 	done; \
 	signoff sim $(CONFIG) loop buffer --corner typical --samples 0 -j 1 --at tone_scale=0.5; \
 	} 2>&1 | tee runs/tian.txt

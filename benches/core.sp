@@ -7,13 +7,15 @@
 .include cells/qbg_buffer.spice
 .include cells/quasibandgap.spice
 .include benches/load.spice
+.include benches/powerup.spice
 
-* supply through 10 Ohm
-Vsup sup 0 {vdd}
+* supply through 10 Ohm, ramped from 0 V in the power-up transient
+Vsup src 0 {vdd}
+Vramp src sup dc 0 pwl(0 {vdd * powerup} 20u 0)
 Rsup sup vdd 10
 
 * pins through 1 kOhm, PD low, code 1000
-Vhigh high 0 {vdd}
+Vhigh high 0 pwl(0 {vdd * (1 - powerup)} 20u {vdd})
 Rpd pd 0 1k
 Rt3 high t3 1k
 Rt2 t2 0 1k

@@ -57,3 +57,53 @@ The plan of quasibandgap was reviewed before design work by reviewers who had on
      - The coverage formula measured the error from V_mid, half a step below the untrimmed code 1000. A die at -4.4 % at code 1000 is left 0.42 % low by the top code, more than half a step, while the formula reported 4.57 % coverage.
      - The tap order is reversed so that code 1000 selects 168 of 176 units, and the coverage formula uses V(1000) in both ratios. From the unit counts, the string covers 4.83 % low and 4.66 % high, with a step of 0.595 %.
      - rows trim_step, trim_cover, project row trim_cover_low (the side of the case), tests of ``qbg.trim``
+
+Revision after the first circuit
+--------------------------------
+
+The first circuit met most rows at its three corners on the schematic. A review of it before the core was drawn reported seven faults, each with a case that it could show. The fixes below are in the design, and the last column names the run or check that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV1
+     - serious
+     - Typical, PD falls: the start-up kick pulled PG to 0.38 V, 0.23 V below its operating value, M4 drove T0 to 1.16 V and VREF peaked at 1.16 V, then the core loop rang before it settled at 15 us. A 20 us supply ramp with PD low gave 1.05 V, with the buffer running before its bias was complete. The wake-up row times settling only, so it passed.
+     - The kick sinks at most eight replica currents from PG and fades as PG reaches a replica of the operating point, node A is fed while the kick acts so that the op-amp does not wind up, and the buffer is held inside itself (N1 high, tail off, output low) by a timer that counts only while the core carries current. VREF now peaks at 0.604 to 0.619 V after PD falls and on the supply ramp (wakeup and powerup benches, schematic).
+     - project rows wakeup_peak and powerup_peak at every corner, rows wakeup and wakeup_mismatch, planted fault startup_weak_kick
+   * - RV2
+     - serious
+     - fast_hot: no loop or buffer margin was measured, because Newton never declares convergence with hbt_bcs at 85 C and AC after the transient fallback is wrong. Nodesets picked by the supply voltage also stopped Newton at slow_cold and 1.32 V.
+     - Both loop gains are measured in a transient at every corner, from sine tones injected by voltage and by current at the loop cut (Tian's method), each response taken from its products with sine and cosine over whole periods. It agrees with the AC analysis within 0.11 deg at typical and slow_cold (runs/tian.txt). The supply-keyed nodesets are gone, and each operating-point deck takes its guesses from its own power-up transient.
+     - rows loop_phase_margin and buffer_phase_margin at every corner, ``make tian``, tests of ``qbg.phasor``, crossings run
+   * - RV3
+     - serious
+     - Line regulation at fast_hot, 5.39 mV/V: the ratio I(M4) / I(M2) carried about 1.1 mV of the 1.29 mV, because M4 sat near the edge of saturation with T0 0.14 V above node B.
+     - Every mirror output has the same low-voltage cascode, and the mirror is drawn in half units of 9/25 um (1.8 times the old width a unit). The ratio now changes by 0.005 % from 1.08 to 1.32 V, and the line bench gives 2.48 mV/V at fast_hot.
+     - row line_regulation at every corner, crossings run
+   * - RV4
+     - serious
+     - Wake-up with 30 mismatch samples: 0.5 V of PG swing times 12 pF over the 0.45 uA tail is 13 us of Miller slew against the 6 us budgeted, and a wider mirror compensated by a larger Cc would have given 20 to 22 us.
+     - The cascoded mirror is compensated without a larger Cc (still 12 pF). The bounded kick now moves PG, so the op-amp only trims it and wake-up settles in 12.5 to 14.7 us. The Miller slew itself is still about 16 us, over its 10 us cap, and stays in signoff/pending.
+     - rows wakeup and wakeup_mismatch; the Miller slew cap is open
+   * - RV5
+     - moderate
+     - The mirror row as planned (M1 3, M2 1, M3 2, M4 1 units, a half-unit bias, the header) could not be common-centroid.
+     - Half units, M1 6, M2 2, M3 4, M4 2 and the buffer bias 1 at the centre, 15 slots in a mirrored order with dummies at both ends, the cascodes in their own row in the same order, the header outside the rows.
+     - LVS of qbg_core, core_vcore on the extracted core, layout tests of the mirror
+   * - RV6
+     - moderate
+     - Resistor strings interleaved by columns would have made a 2 by 361 array, about 1.4 mm long.
+     - One two-dimensional array of 17 by 44 units in a ring of dummies, 152 by 193 um, each string split into two halves placed point-symmetric about the centre.
+     - layout tests of the resistor array, drawn area, unit count of the extracted core
+   * - RV7
+     - moderate
+     - LVS merges series resistors and accepts 1 %, so R2B drawn 2 units short or one R3 segment unit missing would pass it while moving the TC by about 9 ppm/C or VREF by 0.6 %.
+     - The project's own count of the rhigh units of every string and tap segment in the extracted netlist, compared exactly with the netlist writer's counts, and a 'tool:' row in signoff/pending for what LVS cannot see.
+     - ``make layoutcheck`` in CI, tests of ``qbg.unitcount``

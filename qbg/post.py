@@ -8,13 +8,19 @@ from qbg.loop import (check_converged_log, margin_from_tones, phase_margin, read
                       read_tone_plan, tone_loop_gain)
 from qbg.step import step_figures
 from qbg.trim import cover_sides
-from qbg.wakeup import settle_time
+from qbg.wakeup import settle_time, vref_peak_after_wake, vref_peak_power_up
 from qbg.wrdata import read_columns
 
 
 def wakeup(path):
     time, vref, pd = read_columns(path, ("time", "v(vref)", "v(pd)"))
-    return {"t_settle_us": settle_time(time, vref, pd) * 1e6}
+    return {"t_settle_us": settle_time(time, vref, pd) * 1e6,
+            "vref_peak_v": vref_peak_after_wake(time, vref, pd)}
+
+
+def powerup(path):
+    time, vref, pd = read_columns(path, ("time", "v(vref)", "v(pd)"))
+    return {"vref_peak_v": vref_peak_power_up(time, vref, pd)}
 
 
 def line(path):
@@ -50,7 +56,8 @@ def step(path):
 
 
 # kind: (function, its files)
-KINDS = {"wakeup": (wakeup, "FILE"), "line": (line, "FILE"), "trim": (trim, "FILE"),
+KINDS = {"wakeup": (wakeup, "FILE"), "powerup": (powerup, "FILE"),
+         "line": (line, "FILE"), "trim": (trim, "FILE"),
          "loop": (loop, "FILE LOG"), "tian": (tian, "FILE PLAN"),
          "step": (step, "FILE")}
 

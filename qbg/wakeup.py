@@ -1,4 +1,4 @@
-"""Wake-up settling time"""
+"""Wake-up settling time and VREF peaks"""
 
 import numpy as np
 
@@ -75,3 +75,50 @@ def settle_time(time, vref, pd):
             f"VREF has been in the band for only {(time[-1] - entry) * 1e6:.2f} us")
 
     return entry - wake
+
+
+def vref_peak_after_wake(time, vref, pd):
+    """Highest VREF from the falling PD edge to the end of the record."""
+    time, vref, pd = (finite_array(values, name) for values, name
+                      in ((time, "time"), (vref, "VREF"), (pd, "PD")))
+    if not time.size == vref.size == pd.size:
+        raise MeasurementError("time, VREF and PD differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+
+    # Find the wake edge
+    edges = crossings(time, pd, 0.5 * pd.max())
+    if [direction for _, direction in edges] != [1, -1]:
+        raise MeasurementError("PD must rise once and then fall once")
+    wake = edges[1][0]
+    if time[-1] - wake < DWELL:
+        raise MeasurementError(f"less than {DWELL * 1e6:g} us of record after PD falls")
+
+    # Take the peak, the edge sample included
+    after = time >= wake
+    start = np.interp(wake, time, vref)
+    return max(start, vref[after].max())
+
+
+def vref_peak_power_up(time, vref, pd):
+    """Highest VREF of a power-up with PD held low, once VREF has settled."""
+    time, vref, pd = (finite_array(values, name) for values, name
+                      in ((time, "time"), (vref, "VREF"), (pd, "PD")))
+    if not time.size == vref.size == pd.size:
+        raise MeasurementError("time, VREF and PD differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if np.any(pd > 0.3):
+        raise MeasurementError(f"PD reaches {pd.max():.3f} V, it must stay low")
+
+    # Check that the record ends settled
+    if time[-1] - time[0] < 2 * DWELL:
+        raise MeasurementError("record too short")
+    tail = time >= time[-1] - DWELL
+    final = window_mean(time, vref, time[-1] - DWELL, time[-1])
+    if not 0.5 < final < 0.7:
+        raise MeasurementError(f"VREF at the end of the record is {final:.4f} V")
+    if np.ptp(vref[tail]) > BAND * final:
+        raise MeasurementError("VREF has not settled by the end of the record")
+
+    return vref.max()

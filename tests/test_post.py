@@ -24,8 +24,25 @@ def test_wakeup(wrdata, capsys):
     vref = np.where(time >= 20e-6, 0.6 * (1 - np.exp(-(time - 20e-6) / 2e-6)), vref)
     path = wrdata({"time": time, "v(vref)": vref, "v(pd)": pd})
     assert main(["wakeup", str(path)]) == 0
-    assert figures(capsys.readouterr().out)["t_settle_us"] == pytest.approx(
-        2 * np.log(200), rel=2e-3)
+    result = figures(capsys.readouterr().out)
+    assert result["t_settle_us"] == pytest.approx(2 * np.log(200), rel=2e-3)
+    assert result["vref_peak_v"] == pytest.approx(0.6 * (1 - np.exp(-20)), abs=1e-6)
+
+
+def test_powerup(wrdata, capsys):
+    time = np.arange(0, 60e-6, 10e-9)
+    vref = 0.6 * (1 - np.exp(-time / 2e-6)) + 0.03 * np.exp(-0.5 * ((time - 20e-6) / 1e-6) ** 2)
+    path = wrdata({"time": time, "v(vref)": vref, "v(pd)": np.zeros_like(time)})
+    assert main(["powerup", str(path)]) == 0
+    assert figures(capsys.readouterr().out) == {"vref_peak_v": pytest.approx(0.63, abs=1e-4)}
+
+
+@pytest.mark.parametrize("kind", ["wakeup", "powerup"])
+def test_peak_missing_column(wrdata, capsys, kind):
+    time = np.arange(0, 60e-6, 10e-9)
+    path = wrdata({"time": time, "v(vref)": np.full_like(time, 0.6)})
+    assert main([kind, str(path)]) == 1
+    assert "no single column named v(pd)" in capsys.readouterr().err
 
 
 def test_line(wrdata, capsys):

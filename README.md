@@ -10,28 +10,29 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
    PD --> qbg_pdctl --> PD_B, PD_BUF (to every block)
              |
    +---------+-----------------------------------------+
-   | qbg_core: PMOS mirror on PG                        |
-   |   M1 (3) -> A : Q1 (32) || R2A                     |
-   |   M2 (1) -> B : Q2 (64 x Nx=4) -> E || R2B         |      qbg_trim        qbg_buffer
-   |   M3 (2) -> F : Q3 (64 x Nx=8) -> E || R2F         |  T0..T15 -> VCORE --> (+)   OUT --+--> VREF
+   | qbg_core: cascoded PMOS mirror on PG, VCP          |
+   |   M1 (6 halves) -> A : Q1 (32 x Nx=1) || R2A       |
+   |   M2 (2) -> B : Q2 (64 x Nx=4) -> E || R2B         |      qbg_trim        qbg_buffer
+   |   M3 (4) -> F : Q3 (64 x Nx=8) -> E || R2F         |  T0..T15 -> VCORE --> (+)   OUT --+--> VREF
    |   E : R1                                           |   TRIM[3:0]           (-) <-----+
-   |   M4 (1) -> R3 string, 176 units, taps T0..T15     |
+   |   M4 (2) -> R3 string, 176 units, taps T0..T15     |
+   |   M6 (1) -> IB_BUF, buffer bias                    |
    |   input pair on A and B -> D1, D2, TAIL            |
    +----------------------------------------------------+
-        ^ PG                 | D1 D2 TAIL
+        ^ PG, VCP            | D1 D2 TAIL
         |                    v
-   qbg_startup (senses A) -> qbg_opamp (two-stage Miller) -> PG
+   qbg_startup (senses A) -> qbg_opamp (two-stage Miller) -> PG, cascode bias VCP
 ```
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| qbg_core | cells/qbg_core.spice, typed out by cells/make_qbg_core.py | junctions, resistor strings, PMOS mirror, op-amp input pair, node-A capacitor |
-| qbg_opamp | cells/qbg_opamp.spice | load mirror, tail, second stage, Miller capacitor and nulling resistor, power-down switches |
-| qbg_startup | cells/qbg_startup.spice | junction-current sense, kick on PG, power-down precharge |
+| qbg_core | cells/qbg_core.spice, typed out by cells/make_qbg_core.py; drawn by layout/qbg_core.py | junctions, resistor strings, cascoded PMOS mirror in half units, op-amp input pair, node-A capacitor |
+| qbg_opamp | cells/qbg_opamp.spice | load mirror, tail, second stage, Miller capacitor and nulling resistor, cascode bias VCP, power-down switches |
+| qbg_startup | cells/qbg_startup.spice | junction-current sense, kick on PG bounded by a replica of the operating point, injection into node A, power-down precharge |
 | qbg_trim | cells/qbg_trim.spice | 16:1 transmission-gate tree on the R3 taps |
-| qbg_buffer | cells/qbg_buffer.spice | two-stage unity-gain buffer with output pull-down |
+| qbg_buffer | cells/qbg_buffer.spice | two-stage unity-gain buffer with output pull-down, held by a timer until the core has settled |
 | qbg_pdctl | cells/qbg_pdctl.spice | two inverters for PD_B and PD_BUF |
 | quasibandgap | cells/quasibandgap.spice | top level, connects the blocks |
 
@@ -44,6 +45,21 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
 | PD | input | high powers the macro down and holds VREF low |
 | TRIM3 to TRIM0 | input | binary trim code; 1000 is the untrimmed code, and VREF falls as the code rises |
 | VREF | output | 0.6 V into 10 pF in parallel with 200 kOhm |
+
+## Drawn core
+
+qbg_core is drawn by layout/qbg_core.py from the kit's PCells, with the sizes and counts imported from the netlist writer. It is 674.8 by 249.8 um (0.169 mm2, layout/qbg_core.py). `make layout` writes build/gds/qbg_core.gds and `make picture` writes doc/qbg_core.png.
+
+![qbg_core layout](doc/qbg_core.png)
+
+| Group | Script | Placement |
+|---|---|---|
+| Resistor array | layout/resistors.py | 17 by 44 rhigh units in a ring of dummies, each string in two point-symmetric halves, 152 by 193 um |
+| Junction array | layout/junctions.py | rows of one device type in a palindromic order, Q1 at the centre, each row centred, dummies at the row ends and in a row at top and bottom, ties between the devices, 188 by 150 um |
+| Mirror and pair | layout/mirror.py | 15 half units in a mirrored order with the buffer bias at the centre, the cascodes in a second row in the same order, the header outside, the input pair ABBA with dummies |
+| Node-A capacitor | layout/mirror.py | four cmim units of 50 by 50 um |
+
+The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and every port is labelled on Metal3. signoff/qbg_core.toml checks the drawn core: DRC, LVS, extraction and the row core_vcore, which closes the extracted core's loop with the schematic op-amp, start-up, trim and buffer. `make layoutcheck` counts the rhigh units of every string and tap segment in the extracted netlist against the writer (LVS merges series resistors and accepts 1 %), and measures LU.b and the wide-metal spaces on the GDS. The macro's own rows still run on the schematic core, for the reason given in signoff/pending.
 
 ## Results
 
@@ -86,7 +102,7 @@ Pass the tests (unit tests, the whole sign-off over every corner, then the open 
 
     make test
 
-`make spread300` records the VREF spread over 300 mismatch samples in runs/, `make steps` records the step estimates of both loop margins at every corner, and `make tian` records both loop margins at every corner beside their AC analyses.
+`make layout`, `make picture` and `make layoutcheck` draw and check the core. `make spread300` records the VREF spread over 300 mismatch samples in runs/, `make steps` records the step estimates of both loop margins at every corner, and `make tian` records both loop margins at every corner beside their AC analyses.
 
 ## Files
 
@@ -94,7 +110,8 @@ Pass the tests (unit tests, the whole sign-off over every corner, then the open 
 |---|---|
 | cells/ | one subcircuit a file, and the top level |
 | benches/ | one ngspice deck a bench, and the tc command bench |
-| qbg/ | measurement code (settling, box TC, line regulation, trim coverage, loop gain) |
+| qbg/ | measurement code (settling, peaks, box TC, line regulation, trim coverage, loop gain, unit counts) |
 | tests/ | unit tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the copied limits and the open items |
-| doc/ | design review table and design notes |
+| signoff/ | the sign-off configurations of the macro and of the drawn core, the copied limits and the open items |
+| layout/ | the layout scripts of qbg_core (one a group, and the top level) and the own check of the kit's rules |
+| doc/ | design review table, design notes and the layout picture |
