@@ -16,7 +16,7 @@
 .param g_xopamp_nbs = 0 g_xopamp_nbx = 0 g_xstart_s = 0 g_xstart_npu = 0
 .param g_xbuf_tail = 0 g_xbuf_c1 = 0 g_xbuf_c2 = 0 g_xbuf_n1 = 0
 .param g_xbuf_d2 = 0 g_xbuf_x3 = 0
-.param g_xstart_sb = 0 g_xstart_x = 0 g_xstart_nr = 0 g_xstart_nrf = 0 g_xstart_nkd = 0 g_xstart_nt = 0
+.param g_xstart_x = 0 g_xstart_nr = 0 g_xstart_nrf = 0 g_xstart_nkd = 0 g_xstart_nt = 0
 .param g_xstart_nj = 0 g_xbuf_foot = 0 g_xbuf_hold = 0 g_xbuf_nd = 0 g_xbuf_rel = 0 g_xbuf_tm = 0
 
 .nodeset v(xdut.pg)={g_pg}
@@ -49,7 +49,6 @@
 .nodeset v(xdut.xbuf.n1)={g_xbuf_n1}
 .nodeset v(xdut.xbuf.d2)={g_xbuf_d2}
 .nodeset v(xdut.xbuf.x3)={g_xbuf_x3}
-.nodeset v(xdut.xstart.sb)={g_xstart_sb}
 .nodeset v(xdut.xstart.x)={g_xstart_x}
 .nodeset v(xdut.xstart.nr)={g_xstart_nr}
 .nodeset v(xdut.xstart.nrf)={g_xstart_nrf}
@@ -67,7 +66,7 @@
 save v(xdut.pg) v(xdut.a) v(xdut.b) v(xdut.e) v(xdut.xcore.f) v(xdut.t0) v(xdut.vcore) v(vref)
 save v(xdut.d1) v(xdut.d2) v(xdut.tail) v(xdut.vcp) v(xdut.ib_buf) v(xdut.xcore.vddm) v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.cf) v(xdut.xcore.ct) v(xdut.xcore.ci)
 save v(xdut.xopamp.nbias) v(xdut.xopamp.nbs) v(xdut.xopamp.nbx) v(xdut.xstart.s) v(xdut.xstart.npu) v(xdut.xbuf.tail) v(xdut.xbuf.c1) v(xdut.xbuf.c2) v(xdut.xbuf.n1) v(xdut.xbuf.d2) v(xdut.xbuf.x3)
-save v(xdut.xstart.sb) v(xdut.xstart.x) v(xdut.xstart.nr) v(xdut.xstart.nrf) v(xdut.xstart.nkd) v(xdut.xstart.nt) v(xdut.xstart.nj) v(xdut.xbuf.foot) v(xdut.xbuf.hold) v(xdut.xbuf.nd) v(xdut.xbuf.rel) v(xdut.xbuf.tm)
+save v(xdut.xstart.x) v(xdut.xstart.nr) v(xdut.xstart.nrf) v(xdut.xstart.nkd) v(xdut.xstart.nt) v(xdut.xstart.nj) v(xdut.xbuf.foot) v(xdut.xbuf.hold) v(xdut.xbuf.nd) v(xdut.xbuf.rel) v(xdut.xbuf.tm)
 tran 0.2u 60u 0 0.5u uic
 let last = length(time) - 1
 
@@ -102,7 +101,6 @@ let g_xbuf_c2 = v(xdut.xbuf.c2)[last]
 let g_xbuf_n1 = v(xdut.xbuf.n1)[last]
 let g_xbuf_d2 = v(xdut.xbuf.d2)[last]
 let g_xbuf_x3 = v(xdut.xbuf.x3)[last]
-let g_xstart_sb = v(xdut.xstart.sb)[last]
 let g_xstart_x = v(xdut.xstart.x)[last]
 let g_xstart_nr = v(xdut.xstart.nr)[last]
 let g_xstart_nrf = v(xdut.xstart.nrf)[last]
@@ -146,7 +144,6 @@ alterparam g_xbuf_c2 = $&g_xbuf_c2
 alterparam g_xbuf_n1 = $&g_xbuf_n1
 alterparam g_xbuf_d2 = $&g_xbuf_d2
 alterparam g_xbuf_x3 = $&g_xbuf_x3
-alterparam g_xstart_sb = $&g_xstart_sb
 alterparam g_xstart_x = $&g_xstart_x
 alterparam g_xstart_nr = $&g_xstart_nr
 alterparam g_xstart_nrf = $&g_xstart_nrf

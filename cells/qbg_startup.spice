@@ -18,10 +18,6 @@ XQS8 S A VSS VSS npn13G2 Nx=1 selft=0
 * precharge the sense node high in power-down, so the kick starts at the PD edge
 XMPRE S PD_B VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.09e-12 ad=0.09e-12 ps=1.2u pd=1.2u ; 1 um, low leakage when off
 
-* invert the sense node
-XMIN SB S VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.15e-12 ad=0.15e-12 ps=1.6u pd=1.6u
-XMIP SB S VDD VDD sg13_lv_pmos w=0.5u l=1u as=0.15e-12 ad=0.15e-12 ps=1.6u pd=1.6u
-
 * replica of the mirror gate drive, biased only while the kick acts
 * X sits one mirror VSG below VDD at 4 units of mirror current. The bias is X over an rhigh
 * resistor, which tracks the core current within about 10 % over the corners because the
@@ -31,10 +27,15 @@ XRR X NR VSS rhigh w=0.5u l=131u
 XMRS NR S NRF VSS sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6u pd=2.6u
 XMRF NRF PD_B VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6u pd=2.6u ; footer, off in power-down
 
+* hold X at VDD in power-down
+* X would float 80 mV below VDD, and at fast_hot the kick mirror then leaked 40 nA through PG.
+XMXP X PD_B VDD VDD sg13_lv_pmos w=0.5u l=1u as=0.15e-12 ad=0.15e-12 ps=1.6u pd=1.6u
+
 * kick current, eight replica currents
 XMKR NKD X VDD VDD sg13_lv_pmos w=23u l=2u as=6.9e-12 ad=6.9e-12 ps=47u pd=47u
 XMKD NKD NKD VSS VSS sg13_lv_nmos w=2u l=1u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
-XMKT NT NKD VSS VSS sg13_lv_nmos w=2u l=1u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XMKT NT NKD NTF VSS sg13_lv_nmos w=2u l=1u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+XMKF NTF PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u ; footer, off in power-down
 
 * kick: a pair that sinks the kick current from PG while PG is above the replica
 * The current fades as PG reaches X, so the kick moves PG only as far as the operating point.
@@ -45,12 +46,14 @@ XMKB VDD X NT VSS sg13_lv_nmos w=4u l=1u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
 * Node A carries 15 pF against about 2 pF on node B, so without help B leads A and the op-amp
 * pushes PG back up against the kick. Two mirror currents into A let both nodes rise together.
 XMJ NJ PG VDD VDD sg13_lv_pmos w=18u l=5u as=5.4e-12 ad=5.4e-12 ps=36.6u pd=36.6u
-XMJS A SB NJ VDD sg13_lv_pmos w=2u l=1u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
+* The switch is an NMOS on the sense node itself, so the injection fades with the sense
+* voltage. An inverter in its place cut the injection off in one step at release, and
+* power-up transients then stopped with a time step too small (tc bench, typical, 27 and 45 C).
+XMJS NJ S A VSS sg13_lv_nmos w=2u l=1u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 
 * wire loads
 XWNT NT VSS cparasitic c=10f
 XWNKD NKD VSS cparasitic c=10f
 XWNR NR VSS cparasitic c=10f
-XWSB SB VSS cparasitic c=5f
 XWNJ NJ VSS cparasitic c=10f
 .ends qbg_startup

@@ -58,3 +58,9 @@ These runs used a shortened copy of the wakeup deck (sleep from 80 us, wake at 1
 | 5 pF on INP | no overshoot, but the trim tap then settled in 22 us at typical and 33 us at slow_cold |
 
 In the loop bench at slow_cold the power-up transient also stopped with a time step too small at 20.8 us when the injection switch had minimum L and the kick nodes had no wire load. A 1 um switch and 5 to 10 fF on each kick node removed it.
+
+## Power-down current and two transient failures after the change
+
+The powerdown bench at fast_hot then read 126 nA against at most 100 nA. With PD high, X floated 80 mV below VDD, the 23/2 um kick mirror input leaked 7 nA, and the kick tail sank 39 nA from PG through the pair, which the op-amp's PG pull-up supplied. A PMOS on X that holds it at VDD in power-down, and a minimum-length footer under the kick tail that is off in power-down, bring it to 88.7 nA (powerdown bench, fast_hot, schematic).
+
+The tc bench at typical and slow_cold, whose every temperature starts from a 20 us supply ramp, stopped with a time step too small at 27, 45 and 65 C, and the startup bench at slow_cold (10 ms ramp) at 6.9 ms, each at the release of the kick. The injection into node A was switched by an inverter on the sense node, which cut it off in one step. It is now an NMOS whose gate is the sense node, so the injection fades with the sense voltage, and the inverter is gone. A second pull-up that snapped X to VDD at release had the same effect and was removed. Every tc and startup run then completes, and the wake-up settles in 12.8 us at typical and 15.4 us at slow_cold (worst of 30 samples 16.1 us), with peaks of 0.608 and 0.600 V (wakeup bench, schematic).
