@@ -26,3 +26,7 @@ TC bench, schematic netlist, each change in a scratch copy of the core writer:
 | 288 / 18 (kept) | 168 | 4.2 ppm/C typical, 17.0 slow_cold, 19.3 fast_hot | 0.5991 V |
 
 What remains at typical is curvature: VREF is flat to 0.3 mV, with its lowest point near 55 C. At fast_hot it turns up above 55 C.
+
+## After the cascoded mirror
+
+With every mirror output cascoded, VREF rises with temperature at every corner: 17.9 ppm/C at typical, 23.4 ppm/C at slow_cold and 25.0 ppm/C at fast_hot (tc bench, schematic), against 8.6, 6.7 and 32.0 ppm/C before. The curve is now almost a straight tilt. The ratio 288 / 18 was set on the TC bench with the uncascoded mirror, whose output ratio moved with temperature because node B falls by about 1.6 mV/C while T0 stays near 0.63 V. The cascodes removed that term, and with it part of the cancellation. The next even count that could restore it is R1 = 20 (ratio 14.4), far past the 15.9 and 16.1 that already tilt the curve, and R2B must stay a multiple of 6 for R2A and R2F, so the ratio is kept. Every corner meets the 50 ppm/C row and the 30 ppm/C stretch row.
