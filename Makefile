@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/qbg_core.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian clean
+.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted clean
 
 all: core
 
@@ -84,6 +84,18 @@ tian: core
 	done; \
 	signoff sim $(CONFIG) loop buffer --corner typical --samples 0 -j 1 --at tone_scale=0.5; \
 	} 2>&1 | tee runs/tian.txt
+
+# Run every bench of the macro on the extracted core at every corner, without mismatch,
+# and record the figures in runs/
+EXTRACTED_BENCHES := dc supply powerdown wakeup powerup startup loop buffer psrr noise line trim tc
+
+extracted: core layout
+	mkdir -p build/extracted-macro runs
+	printf 'include = "$(CONFIG)"\n\n[[cell]]\nname = "qbg_core"\nlayout = "build/gds/qbg_core.gds"\n' \
+		> build/extracted-macro/macro_extracted.toml
+	{ for bench in $(EXTRACTED_BENCHES); do \
+		signoff sim build/extracted-macro/macro_extracted.toml $$bench --samples 0 -j 3 || echo "$$bench: signoff sim failed"; \
+	done; } 2>&1 | tee runs/extracted.txt
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@
 .param g_xbuf_tail = 0 g_xbuf_c1 = 0 g_xbuf_c2 = 0 g_xbuf_n1 = 0
 .param g_xbuf_d2 = 0 g_xbuf_x3 = 0
 .param g_xstart_x = 0 g_xstart_nr = 0 g_xstart_nrf = 0 g_xstart_nkd = 0 g_xstart_nt = 0
-.param g_xstart_nj = 0 g_xbuf_foot = 0 g_xbuf_hold = 0 g_xbuf_nd = 0 g_xbuf_rel = 0 g_xbuf_tm = 0
+.param g_xstart_nj = 0 g_xstart_ntf = 0 g_xbuf_foot = 0 g_xbuf_hold = 0 g_xbuf_nd = 0 g_xbuf_rel = 0 g_xbuf_tm = 0
 
 .nodeset v(xdut.pg)={g_pg}
 .nodeset v(xdut.a)={g_a}
@@ -55,6 +55,7 @@
 .nodeset v(xdut.xstart.nkd)={g_xstart_nkd}
 .nodeset v(xdut.xstart.nt)={g_xstart_nt}
 .nodeset v(xdut.xstart.nj)={g_xstart_nj}
+.nodeset v(xdut.xstart.ntf)={g_xstart_ntf}
 .nodeset v(xdut.xbuf.foot)={g_xbuf_foot}
 .nodeset v(xdut.xbuf.hold)={g_xbuf_hold}
 .nodeset v(xdut.xbuf.nd)={g_xbuf_nd}
@@ -66,7 +67,7 @@
 save v(xdut.pg) v(xdut.a) v(xdut.b) v(xdut.e) v(xdut.xcore.f) v(xdut.t0) v(xdut.vcore) v(vref)
 save v(xdut.d1) v(xdut.d2) v(xdut.tail) v(xdut.vcp) v(xdut.ib_buf) v(xdut.xcore.vddm) v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.cf) v(xdut.xcore.ct) v(xdut.xcore.ci)
 save v(xdut.xopamp.nbias) v(xdut.xopamp.nbs) v(xdut.xopamp.nbx) v(xdut.xstart.s) v(xdut.xstart.npu) v(xdut.xbuf.tail) v(xdut.xbuf.c1) v(xdut.xbuf.c2) v(xdut.xbuf.n1) v(xdut.xbuf.d2) v(xdut.xbuf.x3)
-save v(xdut.xstart.x) v(xdut.xstart.nr) v(xdut.xstart.nrf) v(xdut.xstart.nkd) v(xdut.xstart.nt) v(xdut.xstart.nj) v(xdut.xbuf.foot) v(xdut.xbuf.hold) v(xdut.xbuf.nd) v(xdut.xbuf.rel) v(xdut.xbuf.tm)
+save v(xdut.xstart.x) v(xdut.xstart.nr) v(xdut.xstart.nrf) v(xdut.xstart.nkd) v(xdut.xstart.nt) v(xdut.xstart.nj) v(xdut.xstart.ntf) v(xdut.xbuf.foot) v(xdut.xbuf.hold) v(xdut.xbuf.nd) v(xdut.xbuf.rel) v(xdut.xbuf.tm)
 tran 0.2u 60u 0 0.5u uic
 let last = length(time) - 1
 
@@ -107,6 +108,7 @@ let g_xstart_nrf = v(xdut.xstart.nrf)[last]
 let g_xstart_nkd = v(xdut.xstart.nkd)[last]
 let g_xstart_nt = v(xdut.xstart.nt)[last]
 let g_xstart_nj = v(xdut.xstart.nj)[last]
+let g_xstart_ntf = v(xdut.xstart.ntf)[last]
 let g_xbuf_foot = v(xdut.xbuf.foot)[last]
 let g_xbuf_hold = v(xdut.xbuf.hold)[last]
 let g_xbuf_nd = v(xdut.xbuf.nd)[last]
@@ -150,6 +152,7 @@ alterparam g_xstart_nrf = $&g_xstart_nrf
 alterparam g_xstart_nkd = $&g_xstart_nkd
 alterparam g_xstart_nt = $&g_xstart_nt
 alterparam g_xstart_nj = $&g_xstart_nj
+alterparam g_xstart_ntf = $&g_xstart_ntf
 alterparam g_xbuf_foot = $&g_xbuf_foot
 alterparam g_xbuf_hold = $&g_xbuf_hold
 alterparam g_xbuf_nd = $&g_xbuf_nd

@@ -27,9 +27,12 @@ XRR X NR VSS rhigh w=0.5u l=131u
 XMRS NR S NRF VSS sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6u pd=2.6u
 XMRF NRF PD_B VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6u pd=2.6u ; footer, off in power-down
 
-* hold X at VDD in power-down
+* hold X at VDD in power-down, and pull it up weakly after release
 * X would float 80 mV below VDD, and at fast_hot the kick mirror then leaked 40 nA through PG.
+* After release only leakage held X, and Newton could not settle it (dc bench, slow_cold). The
+* weak pull-up, about 2 % of the replica current, defines it without snapping it up at release.
 XMXP X PD_B VDD VDD sg13_lv_pmos w=0.5u l=1u as=0.15e-12 ad=0.15e-12 ps=1.6u pd=1.6u
+XMXW X VSS VDD VDD sg13_lv_pmos w=0.15u l=100u as=0.05e-12 ad=0.05e-12 ps=0.9u pd=0.9u
 
 * kick current, eight replica currents
 XMKR NKD X VDD VDD sg13_lv_pmos w=23u l=2u as=6.9e-12 ad=6.9e-12 ps=47u pd=47u

@@ -75,7 +75,7 @@ The first circuit met most rows at its three corners on the schematic. A review 
    * - RV1
      - serious
      - Typical, PD falls: the start-up kick pulled PG to 0.38 V, 0.23 V below its operating value, M4 drove T0 to 1.16 V and VREF peaked at 1.16 V, then the core loop rang before it settled at 15 us. A 20 us supply ramp with PD low gave 1.05 V, with the buffer running before its bias was complete. The wake-up row times settling only, so it passed.
-     - The kick sinks at most eight replica currents from PG and fades as PG reaches a replica of the operating point, node A is fed while the kick acts so that the op-amp does not wind up, and the buffer is held inside itself (N1 high, tail off, output low) by a timer that counts only while the core carries current. VREF now peaks at 0.604 to 0.619 V after PD falls and on the supply ramp (wakeup and powerup benches, schematic).
+     - The kick sinks at most eight replica currents from PG and fades as PG reaches a replica of the operating point, node A is fed while the kick acts so that the op-amp does not wind up, and the buffer is held inside itself (N1 high, tail off, output low) by a timer that counts only while the core carries current. VREF now peaks at 0.600 to 0.623 V after PD falls and on the supply ramp (wakeup and powerup benches, schematic, every corner).
      - project rows wakeup_peak and powerup_peak at every corner, rows wakeup and wakeup_mismatch, planted fault startup_weak_kick
    * - RV2
      - serious
@@ -90,7 +90,7 @@ The first circuit met most rows at its three corners on the schematic. A review 
    * - RV4
      - serious
      - Wake-up with 30 mismatch samples: 0.5 V of PG swing times 12 pF over the 0.45 uA tail is 13 us of Miller slew against the 6 us budgeted, and a wider mirror compensated by a larger Cc would have given 20 to 22 us.
-     - The cascoded mirror is compensated without a larger Cc (still 12 pF). The bounded kick now moves PG, so the op-amp only trims it and wake-up settles in 12.5 to 14.7 us. The Miller slew itself is still about 16 us, over its 10 us cap, and stays in signoff/pending.
+     - The cascoded mirror is compensated without a larger Cc (still 12 pF). The bounded kick now moves PG, so the op-amp only trims it, and wake-up settles in 12.8 us at typical and 15.4 us at slow_cold, 16.1 us for the worst of 30 samples (wakeup bench, schematic). The Miller slew itself is still about 16 us, over its 10 us cap, and stays in signoff/pending.
      - rows wakeup and wakeup_mismatch; the Miller slew cap is open
    * - RV5
      - moderate
