@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/qbg_core.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted clean
+.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted crossings clean
 
 all: core
 
@@ -96,6 +96,12 @@ extracted: core layout
 	{ for bench in $(EXTRACTED_BENCHES); do \
 		signoff sim build/extracted-macro/macro_extracted.toml $$bench --samples 0 -j 3 || echo "$$bench: signoff sim failed"; \
 	done; } 2>&1 | tee runs/extracted.txt
+
+# Run the shortest bench of each block at the crossings of the specification's ranges,
+# two at a time, and record every figure or failure in runs/
+crossings: core
+	mkdir -p runs
+	$(PYTHON) -m qbg.crossings build/crossings runs/crossings.txt
 
 clean:
 	rm -rf build

@@ -25,9 +25,8 @@ XLOAD vref 0 vref_load
 .control
 save v(vref)
 
-* A 2 us step limit: with ngspice's own limit of 200 us the step grew so long during the slow
-* ramp that the start-up's release at 0.44 V of supply stopped the run with a time step too
-* small (slow_cold)
+* Limit the step to 2 us: without a limit the run stopped with a time step too small where the
+* start-up releases, at 0.44 V of supply (slow_cold)
 tran 10u 10.1m 0 2u uic
 meas tran vref_v find v(vref) at=10.1m
 print vref_v
