@@ -63,32 +63,33 @@ The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and e
 
 ## Results
 
-All figures are from the schematic netlist. Unless a row says otherwise, they come from one `signoff run signoff/quasibandgap.toml` of the committed design (table.md and values.csv under build/signoff/quasibandgap/spec/), with the bench named in each row. The limits are those of the specification.
+All figures of the macro are from the schematic netlist, from one clean-clone run of `make test` (signoff/quasibandgap.toml, table.md and values.csv under build/signoff/quasibandgap/spec/), with the bench named in each row. The limits are those of the specification. The drawn core's own figures come from signoff/qbg_core.toml in the same run, on the extracted core.
 
 | Figure | Bench | typical | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| VREF at code 1000 | dc | 0.5995 V | 0.6005 V | 0.6028 V | 0.5964 to 0.6036 V typical, 0.582 to 0.618 V | met |
-| VREF spread, mean +/- 3 sigma, 30 samples | dc | 0.5893 to 0.6091 V | | | 0.582 to 0.618 V | met |
-| VREF spread, 300 samples (`make spread300`, runs/spread300.txt) | dc | sigma 3.49 mV, 0.5888 to 0.6097 V | | | 0.582 to 0.618 V | met |
-| Box TC, -40 to 85 C, centred code (8 at every corner) | tc | 8.6 ppm/C | 6.7 ppm/C | 32.0 ppm/C | 50 ppm/C (stretch 30) | met, stretch missed at fast_hot |
-| Line regulation, 1.08 to 1.32 V | line | 2.24 mV/V | 0.10 mV/V | 5.39 mV/V | 5 mV/V | missed at fast_hot, open |
-| PSRR at 1 kHz, buffer loaded | psrr | 46.6 dB | 46.1 dB | 44.2 dB | 40 dB | met |
-| Supply current, load included | supply | 16.5 uA | | | 24 uA | met |
-| Power-down current | powerdown | | | 60 nA | 100 nA | met |
-| Wake-up to 0.5 % of the value before sleep | wakeup | 15.2 us | 8.9 us | 14.3 us | 20 us | met |
-| Wake-up, 30 mismatch samples, worst | wakeup | 15.6 us | 9.1 us | | 20 us | met |
+| VREF at code 1000 | dc | 0.5998 V | 0.6001 V | 0.6021 V | 0.5964 to 0.6036 V typical, 0.582 to 0.618 V | met |
+| VREF spread, mean +/- 3 sigma, 30 samples | dc | 0.5877 to 0.6119 V | | | 0.582 to 0.618 V | met |
+| Box TC, -40 to 85 C, centred code (8 at every corner) | tc | 17.9 ppm/C | 23.4 ppm/C | 25.0 ppm/C | 50 ppm/C (stretch 30) | met, stretch met |
+| Line regulation, 1.08 to 1.32 V | line | 1.37 mV/V | 0.92 mV/V | 2.99 mV/V | 5 mV/V | met |
+| PSRR at 1 kHz, buffer loaded | psrr | 47.3 dB | 46.0 dB | 45.1 dB | 40 dB | met |
+| Supply current, load included | supply | 16.9 uA | | | 24 uA | met |
+| Power-down current | powerdown | | | 93.1 nA | 100 nA | met |
+| Wake-up to 0.5 % of the value before sleep | wakeup | 12.8 us | 15.2 us | 13.2 us | 20 us | met |
+| Wake-up, 30 mismatch samples, worst | wakeup | 13.1 us | 16.2 us | | 20 us | met |
+| Highest VREF after PD falls (project row wakeup_peak) | wakeup | 0.609 V | 0.600 V | 0.620 V | 0.63 V | met |
+| Highest VREF on a 20 us supply ramp (project row powerup_peak) | powerup | 0.609 V | 0.600 V | 0.623 V | 0.63 V | met |
 | Largest trim step | trim | 0.596 % | 0.595 % | 0.600 % | 0.6 % | met |
 | Trim coverage | trim | 4.66 % | 4.66 % | 4.65 % | 4.5 % | met |
 | Trim coverage of a die that reads low (project row trim_cover_low) | trim | 4.83 % | 4.83 % | 4.82 % | 4.5 % | met |
-| VREF after a 10 ms supply ramp | startup | 0.5994 V | 0.6005 V | 0.6028 V | 0.573 to 0.627 V | met |
-| Core loop phase margin (`make tian`, runs/tian.txt) | loop | 55.3 deg | 56.5 deg | 55.0 deg | 45 deg | met |
-| Core loop, step estimate | loopstep | 73.7 deg | 76.3 deg (no overshoot) | 72.7 deg | | estimate |
-| Buffer phase margin, 10 pF and 200 kOhm (`make tian`, runs/tian.txt) | buffer | 70.5 deg | 72.1 deg | 68.2 deg | 45 deg | met |
-| Buffer, step estimate | bufferstep | 65.9 deg | 68.8 deg | 62.2 deg | | estimate |
-| Output noise, 0.1 to 10 Hz | noise | 38.4 uVrms | | | 20 uVrms (stretch) | stretch missed |
+| VREF after a 10 ms supply ramp | startup | 0.5998 V | 0.6001 V | 0.6021 V | 0.573 to 0.627 V | met |
+| Core loop phase margin, transient Tian injection | loop | 54.6 deg | 55.8 deg | 54.4 deg | 45 deg | met |
+| Buffer phase margin, 10 pF and 200 kOhm, transient Tian injection | buffer | 73.0 deg | 74.9 deg | 71.5 deg | 45 deg | met |
+| Output noise, 0.1 to 10 Hz | noise | 37.1 uVrms | | | 20 uVrms (stretch) | stretch missed |
 | Model against transistors | none yet | | | | 1 mV | open |
+| Core output at code 1000 (qbg_core row core_vcore) | core, extracted core | 0.5998 V | 0.6000 V | 0.6022 V | 0.582 to 0.618 V | met |
+| Core area | qbg_core LVS figure | 168,570 um2 | | | | |
 
-The loop and buffer benches measure the loop gain in a transient, with Tian's voltage and current injection at five tones around the crossover, because at fast_hot no operating point of the macro converges by Newton iteration and an AC analysis after ngspice's transient operating point is not a linearisation at a converged point. Where Newton converges, the loopac and bufferac benches give the same margins by AC analysis, within 0.11 deg at typical and slow_cold (`make tian`, runs/tian.txt). The loopstep and bufferstep benches step a 1 mV source in series with each loop and estimate the margin from the overshoot (`make steps`, recorded in runs/steps.txt). Every open item and its reason is in signoff/pending.
+Both loop margins are measured in a transient: after power-up a small sine is injected at the loop cut, by voltage and by current (Tian's method), at a few frequencies around the crossover, because at fast_hot no operating point converges by Newton iteration. The method agrees with the AC analysis within 0.11 deg at typical and slow_cold (`make tian`, runs/tian.txt). `make extracted` runs every bench once on the extracted core at every corner (runs/extracted.txt), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (runs/crossings.txt). Every open item and its reason is in signoff/pending.
 
 ## Use
 
