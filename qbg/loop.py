@@ -141,24 +141,30 @@ def tone_loop_gain(time, vx, ix, plan):
     return freq, tian_loop_gain(*runs)
 
 
-def phase_margin(freq, gain):
-    """Lowest phase margin over the unity-gain crossings going down, in
-    degrees, and the crossover frequency in Hz."""
+def gain_in_db(freq, gain, fewest, most, size_message):
+    """Frequency, loop gain magnitude in dB and unwrapped phase in degrees,
+    after checking the arrays: matching sizes from fewest to most points
+    (most None for no bound), frequency positive and increasing, gain finite
+    and never zero."""
     freq = finite_array(freq, "frequency")
     try:
         gain = np.asarray(gain, dtype=complex)
     except (TypeError, ValueError):
         raise MeasurementError("loop gain: not a list of numbers") from None
-    if freq.size != gain.size or freq.size < 2:
-        raise MeasurementError("need matching frequency and gain arrays")
+    if freq.size != gain.size or freq.size < fewest or (most is not None and freq.size > most):
+        raise MeasurementError(size_message)
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasurementError("frequency is not positive and increasing")
     if not np.all(np.isfinite(gain)) or np.any(gain == 0):
         raise MeasurementError("loop gain is zero or not finite")
+    return freq, 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain)))
 
+
+def phase_margin(freq, gain):
+    """Lowest phase margin over the unity-gain crossings going down, in
+    degrees, and the crossover frequency in Hz."""
     # Unwrap the phase from the lowest frequency
-    magnitude_db = 20 * np.log10(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
+    freq, magnitude_db, phase = gain_in_db(freq, gain, 2, None, "need matching frequency and gain arrays")
     if not -90 < phase[0] < 90:
         raise MeasurementError(
             f"loop gain phase {phase[0]:.1f} deg at {freq[0]:g} Hz, so the loop is not negative")
@@ -185,21 +191,9 @@ def margin_from_tones(freq, gain):
     polynomial through every point, which follows the phase near the crossover
     far better than straight lines between points a factor of 1.7 apart.
     """
-    freq = finite_array(freq, "frequency")
-    try:
-        gain = np.asarray(gain, dtype=complex)
-    except (TypeError, ValueError):
-        raise MeasurementError("loop gain: not a list of numbers") from None
-    if freq.size != gain.size or not 3 <= freq.size <= 9:
-        raise MeasurementError("need matching frequency and gain arrays of 3 to 9 tones")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasurementError("frequency is not positive and increasing")
-    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
-        raise MeasurementError("loop gain is zero or not finite")
-
     # Unwrap the phase from a lag at the lowest tone
-    magnitude_db = 20 * np.log10(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
+    freq, magnitude_db, phase = gain_in_db(
+        freq, gain, 3, 9, "need matching frequency and gain arrays of 3 to 9 tones")
     if not -180 < phase[0] < 0:
         raise MeasurementError(
             f"loop gain phase {phase[0]:.1f} deg at {freq[0]:g} Hz, so the loop does not lag there")

@@ -29,15 +29,21 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(values, points) / (stop - start)
 
 
-def settle_time(time, vref, pd):
-    """Time from the falling PD edge until VREF enters, and then stays
-    within, 0.5 % of its value before sleep."""
+def records(time, vref, pd):
+    """Time, VREF and PD as finite arrays of one length, time strictly increasing."""
     time, vref, pd = (finite_array(values, name) for values, name
                       in ((time, "time"), (vref, "VREF"), (pd, "PD")))
     if not time.size == vref.size == pd.size:
         raise MeasurementError("time, VREF and PD differ in length")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time is not strictly increasing")
+    return time, vref, pd
+
+
+def settle_time(time, vref, pd):
+    """Time from the falling PD edge until VREF enters, and then stays
+    within, 0.5 % of its value before sleep."""
+    time, vref, pd = records(time, vref, pd)
 
     # Find the sleep and wake edges
     edges = crossings(time, pd, 0.5 * pd.max())
@@ -79,12 +85,7 @@ def settle_time(time, vref, pd):
 
 def vref_peak_after_wake(time, vref, pd):
     """Highest VREF from the falling PD edge to the end of the record."""
-    time, vref, pd = (finite_array(values, name) for values, name
-                      in ((time, "time"), (vref, "VREF"), (pd, "PD")))
-    if not time.size == vref.size == pd.size:
-        raise MeasurementError("time, VREF and PD differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time is not strictly increasing")
+    time, vref, pd = records(time, vref, pd)
 
     # Find the wake edge
     edges = crossings(time, pd, 0.5 * pd.max())
@@ -102,12 +103,7 @@ def vref_peak_after_wake(time, vref, pd):
 
 def vref_peak_power_up(time, vref, pd):
     """Highest VREF of a power-up with PD held low, once VREF has settled."""
-    time, vref, pd = (finite_array(values, name) for values, name
-                      in ((time, "time"), (vref, "VREF"), (pd, "PD")))
-    if not time.size == vref.size == pd.size:
-        raise MeasurementError("time, VREF and PD differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time is not strictly increasing")
+    time, vref, pd = records(time, vref, pd)
     if np.any(pd > 0.3):
         raise MeasurementError(f"PD reaches {pd.max():.3f} V, it must stay low")
 
