@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/qbg_core.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted crossings clean
+.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted crossings modelsweeps clean
 
 all: core
 
@@ -87,6 +87,7 @@ tian: core
 
 # Run every bench of the macro on the extracted core at every corner, without mismatch,
 # and record the figures in runs/
+MODEL_CELLS := ["qbg_core", "qbg_opamp", "qbg_startup", "qbg_trim", "qbg_buffer", "qbg_pdctl"]
 EXTRACTED_BENCHES := dc supply powerdown wakeup powerup startup loop buffer psrr noise line trim tc
 
 extracted: core layout
@@ -102,6 +103,16 @@ extracted: core layout
 crossings: core
 	mkdir -p runs
 	$(PYTHON) -m qbg.crossings build/crossings runs/crossings.txt
+
+# Predict from the error model what the transistors cannot give in CI time: VREF over
+# temperature at every code, and over temperature and supply, at every corner
+MODEL_SWEEPS := build/model/model_sweeps.toml
+
+modelsweeps: core layout
+	mkdir -p build/model runs
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "modelcodes"\ncommand = "python3 -m model.sweep codes"\ncell = $(MODEL_CELLS)\n\n[[bench]]\nname = "modelgrid"\ncommand = "python3 -m model.sweep grid"\ncell = $(MODEL_CELLS)\n' > $(MODEL_SWEEPS)
+	signoff sim $(MODEL_SWEEPS) modelcodes --samples 0 -j 3 2>&1 | tee runs/model_codes.txt
+	signoff sim $(MODEL_SWEEPS) modelgrid --samples 0 -j 3 2>&1 | tee runs/model_grid.txt
 
 clean:
 	rm -rf build

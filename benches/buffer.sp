@@ -47,6 +47,10 @@ Binj inj fb V = volt_amp * (tone(v1, v2, f1) + tone(v2, v3, f2) + tone(v3, v4, f
 Biprobe 0 vref I = curr_amp * (tone(c1, c2, f1) + tone(c2, c3, f2) + tone(c3, c4, f3)
 + + tone(c4, c5, f4) + tone(c5, stop, f5))
 
+* KLU solves the extracted core's matrix in half the time of the sparse solver; this
+* single transient from uic needs no operating point, which KLU fails to find on that core
+.option klu
+
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.e) i(vprobe)
 tran 0.1u $&tend 0 $&tmax uic

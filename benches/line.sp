@@ -25,6 +25,10 @@ Rt0 t0 0 1k
 XDUT vdd 0 pd t3 t2 t1 t0 vref quasibandgap
 XLOAD vref 0 vref_load
 
+* KLU solves the extracted core's matrix in half the time of the sparse solver; this
+* single transient from uic needs no operating point, which KLU fails to find on that core
+.option klu
+
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.e)
 tran 0.2u 460u uic

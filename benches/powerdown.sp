@@ -24,6 +24,10 @@ Rt0 t0 0 1k
 XDUT vdd 0 pd t3 t2 t1 t0 vref quasibandgap
 XLOAD vref 0 vref_load
 
+* KLU solves the extracted core's matrix in half the time of the sparse solver; this
+* single transient from uic needs no operating point, which KLU fails to find on that core
+.option klu
+
 .control
 save v(vref) i(vsup)
 tran 0.5u 400u uic

@@ -12,8 +12,8 @@
 Vsup sup 0 pwl(0 0 20u {vdd})
 Rsup sup vdd 10
 
-* run, sleep from 200 us, wake at 300 us; 10 ns edges through 1 kOhm
-Vpd pdsrc 0 pwl(0 0 200u 0 200.01u {vdd} 300u {vdd} 300.01u 0)
+* run, sleep from 120 us, wake at 170 us; 10 ns edges through 1 kOhm
+Vpd pdsrc 0 pwl(0 0 120u 0 120.01u {vdd} 170u {vdd} 170.01u 0)
 Rpd pdsrc pd 1k
 Vhigh high 0 pwl(0 0 20u {vdd})
 Rt3 high t3 1k
@@ -24,11 +24,15 @@ Rt0 t0 0 1k
 XDUT vdd 0 pd t3 t2 t1 t0 vref quasibandgap
 XLOAD vref 0 vref_load
 
+* KLU solves the extracted core's matrix in half the time of the sparse solver; this
+* single transient from uic needs no operating point, which KLU fails to find on that core
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(pd)
-tran 0.05u 360u uic
+tran 0.05u 230u uic
 wrdata wakeup.txt v(vref) v(pd)
 .endc
 .end

@@ -17,6 +17,9 @@ GROUP = "junctions"
 CELL = "qbg_junctions"
 DEVICE = "npn13G2"
 DUMMY = "dummy"
+# Layers left out of a dummy: the emitter window and the self-heating marker
+DUMMY_DROPS = ("EmWind", "HeatTrans")
+DUMMY_BAR_ENCLOSURE = 0.05
 NETS = ["A", "B", "E", "F", "VSS"]
 
 # Array shape: the smallest area whose longer side is at most ASPECT times the shorter
@@ -177,9 +180,31 @@ def variants(layout):
     return {nx: kit.device(layout, DEVICE, Nx=nx) for nx in sizes}
 
 
+def dummy_device(layout, device):
+    """A copy of an npn13G2 variant without its emitter window.
+
+    It keeps every layer that shapes the neighbours' surroundings (active, implants,
+    contacts, metal), but with no emitter window Magic finds no npn13G2 in it, so the
+    extracted netlist holds no junction at zero bias whose self-heating node ngspice
+    cannot solve (design note on the extracted operating point).
+    """
+    cell = layout.create_cell(f"{DEVICE}_dummy")
+    cell.copy_tree(device)
+    for name in DUMMY_DROPS:
+        cell.clear(layout.layer(*kit.LAYERS[name]))
+
+    # Outside an npn13G2 the contact bars need the ordinary Metal1 enclosure (CntB.h1)
+    contacts = db.Region(cell.shapes(kit.layer(layout, "Cont")))
+    for polygon in contacts.each():
+        box = polygon.bbox().to_dtype(layout.dbu).enlarged(DUMMY_BAR_ENCLOSURE, DUMMY_BAR_ENCLOSURE)
+        kit.rect(cell, "Metal1", box.left, box.bottom, box.right, box.top)
+    return cell
+
+
 def draw(layout):
     top = layout.create_cell(CELL)
     npn = variants(layout)
+    dummy = dummy_device(layout, npn[dummy_nx()])
     tie = kit.device(layout, "ptap1")
     tie_box = tie.dbbox()
     boxes = {nx: cell.dbbox() for nx, cell in npn.items()}
@@ -226,7 +251,7 @@ def draw(layout):
         for slot in row:
             collector, base, emitter, first_finger = geometry[slot.nx]
             x = array_left + slot.left - boxes[slot.nx].left
-            kit.place(top, npn[slot.nx], x, y)
+            kit.place(top, dummy if slot.name == DUMMY else npn[slot.nx], x, y)
             cb_net, emitter_net = nets_of(slot.name)
 
             # Tie collector to base beside the emitter fingers

@@ -37,15 +37,26 @@ def instances(cell, prefix):
 
 def test_npn_counts_by_size(drawn, slots):
     _, cell, _ = drawn
-    npn = instances(cell, "npn13G2")
+    npn = [inst for inst in instances(cell, "npn13G2") if inst.cell.is_pcell_variant()]
     found = collections.Counter(inst.cell.pcell_parameters_by_name()["Nx"] for inst in npn)
     wanted = collections.Counter()
     for _, count, nx, _, _ in core.JUNCTIONS:
         wanted[nx] += count
     dummies = sum(1 for slot in slots if slot.name == junctions.DUMMY)
-    wanted[junctions.dummy_nx()] += dummies
-    print(f"npn13G2 by Nx: {dict(sorted(found.items()))}, {dummies} of them dummies")
+    drawn_dummies = instances(cell, f"{junctions.DEVICE}_dummy")
+    print(f"npn13G2 by Nx: {dict(sorted(found.items()))}, and {len(drawn_dummies)} dummies")
     assert found == wanted
+    assert len(drawn_dummies) == dummies
+
+
+def test_dummies_have_no_emitter_window(drawn):
+    _, cell, _ = drawn
+    dummy = instances(cell, f"{junctions.DEVICE}_dummy")[0].cell
+    layout = cell.layout()
+    emitters = dummy.begin_shapes_rec(layout.layer(*kit.LAYERS["EmWind"]))
+    print(f"dummy cell {dummy.name}")
+    assert emitters.at_end()
+    assert not dummy.is_pcell_variant()
 
 
 def test_slots_hold_every_junction(slots):

@@ -1,0 +1,1 @@
+"""quasibandgap error model"""

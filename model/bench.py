@@ -1,0 +1,132 @@
+"""Model bench"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.predict import parts_at, report, terms_at, vref_at  # noqa: E402
+from qbg import MeasurementError, finite_array  # noqa: E402
+from qbg.drift import box_tc_ppm, line_mv_per_v  # noqa: E402
+from qbg.macro import (FIXTURE, SAMPLE, SETTLED_US, STEPPED_BITS, TEMPS, WINDOW_US,  # noqa: E402
+                       fixed_bits, read_samples)
+from qbg.ngspice import run_deck  # noqa: E402
+from qbg.trim import CODES, UNTRIMMED, trim_figures  # noqa: E402
+
+LINE_SUPPLIES = (1.08, 1.32)
+
+
+def transistors(folder, header, netlist, temps, corner_temp):
+    """VREF of the whole macro over temperature at code 1000, at both supply ends, and at
+    every code, each from a power-up transient."""
+    includes = [header, netlist, ROOT / "cells/quasibandgap.spice", ROOT / "benches/load.spice"]
+
+    def run(name, body, count, where):
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+        run_deck(folder, name, includes, body)
+        return read_samples(folder / f"{name}.txt", count, where)[1]
+
+    # Sweep temperature at code 1000
+    print("model: transistor VREF over temperature", flush=True)
+    fixture = FIXTURE.format(bits=fixed_bits(UNTRIMMED))
+    steps = "".join(f"option temp={temp}\ntran 0.5u {SETTLED_US}u uic\n"
+                    + SAMPLE.format(start=SETTLED_US - 10, stop=SETTLED_US, label=temp,
+                                    table="macro_temps.txt") + "destroy\n" for temp in temps)
+    body = fixture + ".control\nsave v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n" + steps + ".endc"
+    by_temp = run("macro_temps", body, len(temps), "C")
+
+    # Both supply ends at the corner's temperature
+    print("model: transistor VREF at both supply ends", flush=True)
+    steps = "".join(f"alterparam vdd={supply}\nreset\ntran 0.5u {SETTLED_US}u uic\n"
+                    + SAMPLE.format(start=SETTLED_US - 10, stop=SETTLED_US, label=supply,
+                                    table="macro_supplies.txt") + "destroy\n"
+                    for supply in LINE_SUPPLIES)
+    body = (fixture + f".control\noption temp={corner_temp}\n"
+            "save v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n" + steps + ".endc")
+    by_supply = run("macro_supplies", body, len(LINE_SUPPLIES), "V")
+
+    # Every code at the corner's temperature
+    print("model: transistor VREF at every code", flush=True)
+    samples = "".join(SAMPLE.format(start=100 + WINDOW_US * (code + 1) - 5,
+                                    stop=100 + WINDOW_US * (code + 1), label=code,
+                                    table="macro_codes.txt") for code in range(CODES))
+    body = (FIXTURE.format(bits=STEPPED_BITS) + ".control\n"
+            f"option temp={corner_temp}\nsave v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n"
+            f"tran 0.2u {100 + WINDOW_US * CODES}u uic\n" + samples + ".endc")
+    by_code = run("macro_codes", body, CODES, "code")
+    return by_temp, by_supply, by_code
+
+
+def model(folder, header, netlist, temps, corner_temp, vdd):
+    """The model's VREF over temperature, at both supply ends and at every code."""
+    parts = parts_at(folder, header, temps)
+    cases = [(temp, vdd) for temp in temps] + [(corner_temp, supply) for supply in LINE_SUPPLIES]
+    terms = terms_at(folder, header, netlist, parts, cases)
+    states = [vref_at(parts, case, term, UNTRIMMED) for case, term in zip(cases, terms)]
+    for case, term, state in zip(cases, terms, states):
+        report(case, term, state)
+    vref = np.array([state["vref"] for state in states])
+
+    # Codes at the corner's temperature
+    term = terms[temps.index(corner_temp)]
+    by_code = np.array([vref_at(parts, (corner_temp, vdd), term, code)["vref"]
+                        for code in range(CODES)])
+    return vref[:len(temps)], vref[len(temps):], by_code
+
+
+def largest_difference(predicted, simulated):
+    """Largest absolute difference of two VREF arrays, in mV."""
+    predicted = finite_array(predicted, "model VREF")
+    simulated = finite_array(simulated, "transistor VREF")
+    if predicted.size != simulated.size or predicted.size == 0:
+        raise MeasurementError("model and transistor VREF differ in length")
+    return float(np.max(np.abs(predicted - simulated))) * 1e3
+
+
+def figures(temps, by_temp, by_supply, by_code):
+    """TC, line regulation and largest trim step of one set of VREF values."""
+    step, _ = trim_figures(np.arange(CODES), by_code)
+    return {"tc": box_tc_ppm(temps, by_temp),
+            "line": line_mv_per_v(np.array(LINE_SUPPLIES), by_supply), "step": step}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner_temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"error: model: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    temps = list(TEMPS)
+    if corner_temp not in temps:
+        print(f"error: model: the corner's {corner_temp:g} C is not in the sweep", file=sys.stderr)
+        return 1
+
+    # Predict, then simulate the whole macro
+    try:
+        predicted = model(folder, header, netlist, temps, corner_temp, vdd)
+        simulated = transistors(folder, header, netlist, temps, corner_temp)
+        error_mv = largest_difference(predicted[0], simulated[0])
+        ours, theirs = figures(temps, *predicted), figures(temps, *simulated)
+    except MeasurementError as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+
+    # Compare
+    for temp, model_volts, macro_volts in zip(temps, predicted[0], simulated[0]):
+        print(f"model: {temp:4g} C  model {model_volts:.6f} V  transistors {macro_volts:.6f} V  "
+              f"{(model_volts - macro_volts) * 1e3:+.3f} mV", flush=True)
+    print(f"error_mv = {error_mv:.6g}")
+    for name, unit in (("tc", "ppm"), ("line", "mv_per_v"), ("step", "pct")):
+        print(f"model_{name}_{unit} = {ours[name]:.6g}")
+        print(f"transistor_{name}_{unit} = {theirs[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

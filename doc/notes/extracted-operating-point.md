@@ -33,7 +33,9 @@ Add `pivtol=1e-16` to the [spice] options of both configurations. It is below th
 
 The selft of the schematic junctions stays 0. Setting the kit's default there would not make the two netlists agree at the dummies, which only the layout has, and would put the NaN into every Newton iteration of the schematic at fast_hot.
 
-What is left is the self-heating of the extracted junctions, which the project cannot set: signoff's extracted netlist is simulated as Magic writes it. At typical and fast_hot the operating point comes from the transient fallback and lands in the operating state. A junction array whose dummies are not extracted as npn13G2 devices would let Newton converge at typical (19 iterations, below).
+What is left is the self-heating of the extracted junctions, which the project cannot set: signoff's extracted netlist is simulated as Magic writes it.
+
+The dummies are therefore drawn without their emitter window. Each dummy is a copy of the Nx=1 npn13G2 with every other layer (active, implants, the nSD block, the collector and base contacts and their metal), so its neighbours see the same surroundings, but Magic finds an npn13G2 only where an emitter window lies, and the extracted netlist holds the 160 junctions of Q1, Q2 and Q3 alone. Without the emitter the contact bars fall outside the kit's npn13G2 region, where the ordinary rule asks 0.05 um of Metal1 around a contact bar (CntB.h1); the dummy's Metal1 is widened to that. DRC is clean and LVS matches (qbg_core configuration). With it, Newton converges at typical and slow_cold on the extracted core; at fast_hot every junction still goes to NaN from about 60 C, and the operating point there comes from the transient fallback.
 
 ### Guesses for the wake-up nets
 
