@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/qbg_core.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted crossings modelsweeps clean
+.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted crossings modelsweeps plots clean
 
 all: core
 
@@ -111,8 +111,17 @@ MODEL_SWEEPS := build/model/model_sweeps.toml
 modelsweeps: core layout
 	mkdir -p build/model runs
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "modelcodes"\ncommand = "python3 -m model.sweep codes"\ncell = $(MODEL_CELLS)\n\n[[bench]]\nname = "modelgrid"\ncommand = "python3 -m model.sweep grid"\ncell = $(MODEL_CELLS)\n' > $(MODEL_SWEEPS)
-	signoff sim $(MODEL_SWEEPS) modelcodes --samples 0 -j 3 2>&1 | tee runs/model_codes.txt
-	signoff sim $(MODEL_SWEEPS) modelgrid --samples 0 -j 3 2>&1 | tee runs/model_grid.txt
+	for sweep in codes grid; do \
+		{ echo "Error model predictions (make modelsweeps), not transistor simulations"; \
+		  signoff sim $(MODEL_SWEEPS) model$$sweep --samples 0 -j 3 2>&1 || echo "model$$sweep: signoff sim failed"; \
+		  for corner in typical slow_cold fast_hot; do \
+			echo; echo "$$corner:"; grep -v "^model: .*Nx=" build/signoff/model_sweeps.sim.model$$sweep/spec/model$$sweep/$$corner/command.log; \
+		  done; } | tee runs/model_$$sweep.txt; \
+	done
+
+# Draw the datasheet's plots from the runs of the last make test
+plots:
+	$(PYTHON) -m qbg.plots build/signoff/quasibandgap/spec doc | tee runs/plots.txt
 
 clean:
 	rm -rf build

@@ -1,13 +1,20 @@
 """Kit access for the layout scripts"""
 
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
-# Load the kit's PCell library, which expects KLayout's own pya and the cni shim
+# Load the kit's PCell library, which expects KLayout's own pya and the cni shim. It writes
+# and removes fixed file names in the temporary folder, so give each process its own, or two
+# layout builds at once (planted faults) delete each other's files
 sys.modules.setdefault("pya", db)
+tempfile.tempdir = tempfile.mkdtemp(prefix="qbg-kit-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 _KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [_KIT, _KIT + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev

@@ -101,7 +101,7 @@ def main(argv):
         print("usage: python3 -m qbg.plots SPEC_FOLDER OUT_FOLDER", file=sys.stderr)
         return 2
     spec, out = Path(argv[0]), Path(argv[1])
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+    commit = subprocess.run(["git", "-C", str(spec), "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
     print(f"plots: from the runs in {spec} (signoff run, commit {commit})", flush=True)
     try:

@@ -59,41 +59,43 @@ qbg_core is drawn by layout/qbg_core.py from the kit's PCells, with the sizes an
 | Mirror and pair | layout/mirror.py | 15 half units in a mirrored order with the buffer bias at the centre, the cascodes in a second row in the same order, the header outside, the input pair ABBA with dummies |
 | Node-A capacitor | layout/mirror.py | four cmim units of 50 by 50 um |
 
-The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and every port is labelled on Metal3. signoff/qbg_core.toml checks the drawn core: DRC, LVS, extraction and the row core_vcore, which closes the extracted core's loop with the schematic op-amp, start-up, trim and buffer. `make layoutcheck` counts the rhigh units of every string and tap segment in the extracted netlist against the writer (LVS merges series resistors and accepts 1 %), and measures LU.b and the wide-metal spaces on the GDS. The macro's own rows still run on the schematic core, for the reason given in signoff/pending.
+The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and every port is labelled on Metal3. signoff/qbg_core.toml checks the drawn core: DRC, LVS, extraction and the row core_vcore, which closes the extracted core's loop with the schematic op-amp, start-up, trim and buffer. `make layoutcheck` counts the rhigh units of every string and tap segment in the extracted netlist against the writer (LVS merges series resistors and accepts 1 %), and measures LU.b and the wide-metal spaces on the GDS. signoff/quasibandgap.toml lists the same layout, so every bench of the macro runs on the extracted core. The dummies of the junction array are drawn without their emitter window, so that they are not extracted (design note on the extracted operating point).
 
 ## Results
 
-All figures of the macro are from the schematic netlist, from one clean-clone run of `make test` (signoff/quasibandgap.toml, table.md and values.csv under build/signoff/quasibandgap/spec/), with the bench named in each row. The limits are those of the specification. The drawn core's own figures come from signoff/qbg_core.toml in the same run, on the extracted core.
+The figures below are from one clean-clone run of `make test` on commit 2cb87f5 (signoff/quasibandgap.toml, table.md and values.csv under build/signoff/quasibandgap/spec/). Every bench of the macro simulates the extracted core, with the other blocks as schematics; the bench is named in each row and the limits are the specification's. doc/datasheet.md gives the same figures as a user guide, with plots, the error model and the area.
 
 | Figure | Bench | typical | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|
 | VREF at code 1000 | dc | 0.5998 V | 0.6001 V | 0.6021 V | 0.5964 to 0.6036 V typical, 0.582 to 0.618 V | met |
-| VREF spread, mean +/- 3 sigma, 30 samples | dc | 0.5877 to 0.6119 V | | | 0.582 to 0.618 V | met |
+| VREF spread, mean +/- 3 sigma, 30 samples | dc | 0.5867 to 0.6135 V | | | 0.582 to 0.618 V | met |
 | Box TC, -40 to 85 C, centred code (8 at every corner) | tc | 17.9 ppm/C | 23.4 ppm/C | 25.0 ppm/C | 50 ppm/C (stretch 30) | met, stretch met |
 | Line regulation, 1.08 to 1.32 V | line | 1.37 mV/V | 0.92 mV/V | 2.99 mV/V | 5 mV/V | met |
-| PSRR at 1 kHz, buffer loaded | psrr | 47.3 dB | 46.0 dB | 45.1 dB | 40 dB | met |
+| PSRR at 1 kHz, buffer loaded | psrr | 47.2 dB | 45.9 dB | 45.1 dB | 40 dB | met |
 | Supply current, load included | supply | 16.9 uA | | | 24 uA | met |
-| Power-down current | powerdown | | | 93.1 nA | 100 nA | met |
-| Wake-up to 0.5 % of the value before sleep | wakeup | 12.8 us | 15.2 us | 13.2 us | 20 us | met |
-| Wake-up, 30 mismatch samples, worst | wakeup | 13.1 us | 16.2 us | | 20 us | met |
-| Highest VREF after PD falls (project row wakeup_peak) | wakeup | 0.609 V | 0.600 V | 0.620 V | 0.63 V | met |
-| Highest VREF on a 20 us supply ramp (project row powerup_peak) | powerup | 0.609 V | 0.600 V | 0.623 V | 0.63 V | met |
+| Power-down current | powerdown | | | 92.5 nA | 100 nA | met |
+| Wake-up to 0.5 % | wakeup | 12.6 us | 12.0 us | 13.1 us | 20 us | met |
+| Wake-up, 30 mismatch samples, worst (project row wakeup_mismatch) | wakeup | 12.8 us | 13.3 us | | 20 us | met |
+| Highest VREF after PD falls (project row wakeup_peak) | wakeup | 0.606 V | 0.600 V | 0.620 V | 0.63 V | met |
+| Highest VREF on a 20 us supply ramp (project row powerup_peak) | powerup | 0.611 V | 0.600 V | 0.626 V | 0.63 V | met |
 | Largest trim step | trim | 0.596 % | 0.595 % | 0.600 % | 0.6 % | met |
 | Trim coverage | trim | 4.66 % | 4.66 % | 4.65 % | 4.5 % | met |
 | Trim coverage of a die that reads low (project row trim_cover_low) | trim | 4.83 % | 4.83 % | 4.82 % | 4.5 % | met |
 | VREF after a 10 ms supply ramp | startup | 0.5998 V | 0.6001 V | 0.6021 V | 0.573 to 0.627 V | met |
-| Core loop phase margin, transient Tian injection | loop | 54.6 deg | 55.8 deg | 54.4 deg | 45 deg | met |
-| Buffer phase margin, 10 pF and 200 kOhm, transient Tian injection | buffer | 73.0 deg | 74.9 deg | 71.5 deg | 45 deg | met |
-| Output noise, 0.1 to 10 Hz | noise | 37.1 uVrms | | | 20 uVrms (stretch) | stretch missed |
-| Model against transistors | none yet | | | | 1 mV | open |
-| Core output at code 1000 (qbg_core row core_vcore) | core, extracted core | 0.5998 V | 0.6000 V | 0.6022 V | 0.582 to 0.618 V | met |
-| Core area | qbg_core LVS figure | 168,570 um2 | | | | |
+| Core loop phase margin, transient Tian injection | loop | 51.5 deg | 50.4 deg | 52.6 deg | 45 deg | met |
+| Buffer phase margin, 10 pF and 200 kOhm, transient Tian injection | buffer | 72.5 deg | 74.4 deg | 71.0 deg | 45 deg | met |
+| Output noise, 0.1 to 10 Hz, estimate from .noise | noise | 37.1 uVrms | | | 20 uVrms (stretch) | stretch missed |
+| Model against transistors over temperature | model | 0.50 mV | 0.69 mV | 0.10 mV | 1 mV | met |
+| Core output at code 1000 (qbg_core row core_vcore) | core | 0.5998 V | 0.6000 V | 0.6022 V | 0.582 to 0.618 V | met |
+| Core area (signoff figure qbg_core.area_um2) | | 168,565 um2 | | | | |
 
-Both loop margins are measured in a transient: after power-up a small sine is injected at the loop cut, by voltage and by current (Tian's method), at a few frequencies around the crossover, because at fast_hot no operating point converges by Newton iteration. The method agrees with the AC analysis within 0.11 deg at typical and slow_cold (`make tian`, runs/tian.txt). `make extracted` runs every bench once on the extracted core at every corner (runs/extracted.txt), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (runs/crossings.txt). Every open item and its reason is in signoff/pending.
+Both loop margins are measured in a transient: after power-up a small sine is injected at the loop cut, by voltage and by current (Tian's method), at a few frequencies around the crossover, because at fast_hot no operating point converges by Newton iteration. On the schematic the method agrees with the AC analysis within 0.11 deg at typical and slow_cold (`make tian`, runs/tian.txt). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (runs/crossings.txt, on the schematic core). Every open item and its reason is in signoff/pending.
+
+The macro has no logic, so no logic bench, OpenROAD flow or logic fault applies to it.
 
 ## Use
 
-The checks need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
+The checks need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (matplotlib for the datasheet's plots), and `signoff`, the sign-off command installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
 Run the whole circuit at the typical corner (VREF, supply current and TC):
 
@@ -103,7 +105,7 @@ Pass the tests (unit tests, the whole sign-off over every corner, then the open 
 
     make test
 
-`make layout`, `make picture` and `make layoutcheck` draw and check the core. `make spread300` records the VREF spread over 300 mismatch samples in runs/, `make steps` records the step estimates of both loop margins at every corner, and `make tian` records both loop margins at every corner beside their AC analyses.
+`make layout`, `make picture` and `make layoutcheck` draw and check the core. `make spread300` records the VREF spread over 300 mismatch samples in runs/, `make steps` records the step estimates of both loop margins at every corner, and `make tian` records both loop margins at every corner beside their AC analyses. `make modelsweeps` records the error model's VREF over temperature at all 16 codes and over temperature and supply, and `make plots` draws the datasheet's plots from the last `make test`.
 
 ## Files
 
@@ -111,8 +113,9 @@ Pass the tests (unit tests, the whole sign-off over every corner, then the open 
 |---|---|
 | cells/ | one subcircuit a file, and the top level |
 | benches/ | one ngspice deck a bench, and the tc command bench |
-| qbg/ | measurement code (settling, peaks, box TC, line regulation, trim coverage, loop gain, unit counts) |
+| qbg/ | measurement code (settling, peaks, box TC, line regulation, trim coverage, loop gain, unit counts), the datasheet's plots and the area estimate |
+| model/ | the error model: the core's equations, the block simulations that give their parameters, the model bench and its sweeps |
 | tests/ | unit tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the copied limits and the open items |
 | layout/ | the layout scripts of qbg_core (one a group, and the top level) and the own check of the kit's rules |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | datasheet, design review table, design notes, the datasheet's plots and the layout picture |
