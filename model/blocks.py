@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.junction import fit_law
 from qbg import MeasurementError
 from qbg.ngspice import run_deck
 from qbg.wrdata import read_columns
@@ -35,10 +36,8 @@ def control(lines):
 
 def junctions(folder, header, temps):
     """Per-instance junction law of each Nx at each temperature, as {nx: [(IS, NF)]}."""
-    from model.junction import fit_law
-
     sizes = sorted({nx for _, _, nx, _, _ in writer.JUNCTIONS})
-    cards = [f"VJ bias 0 0"]
+    cards = ["VJ bias 0 0"]
     for nx in sizes:
         cards += [f"VI{nx} bias base{nx} 0", f"XQ{nx} base{nx} base{nx} 0 0 npn13G2 Nx={nx} selft=0"]
     start, stop, step = JUNCTION_VOLTS
@@ -146,7 +145,7 @@ def buffer(folder, header, netlist, conditions):
         lines += [f"option temp={case['temp']}", f"alter @vdd[dc]={case['vdd']}",
                   f"alter @vpdb[dc]={case['vdd']}", f"alter @vin[dc]={case['vin']}",
                   f"alter @ib[dc]={case['ib']}", "op",
-                  f"let offset = v(out) - v(inp)", f"echo \"buffer {index} $&offset\" >> buffer.txt",
+                  "let offset = v(out) - v(inp)", f"echo \"buffer {index} $&offset\" >> buffer.txt",
                   "destroy all"]
     (folder / "buffer.txt").unlink(missing_ok=True)
     run_deck(folder, "buffer", [header, netlist, ROOT / "benches/load.spice"],
