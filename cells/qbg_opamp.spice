@@ -51,9 +51,10 @@ XM7E PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4
 XM7F PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XM7S N7F PD_B VSS VSS sg13_lv_nmos w=12u l=0.13u as=3.6e-12 ad=3.6e-12 ps=24.6u pd=24.6u ; short L, off in power-down
 
-* Miller compensation, 12 pF for a 120 kHz crossover with the mirror gates on PG
+* Miller compensation, 12 pF for a 120 kHz crossover with the mirror gates on PG; the nulling
+* resistor is 50 squares so that its zero still leads at the crossover with rhigh and cmim at bcs
 XCC D2 NCC cap_cmim w=89u l=89u
-XRZ NCC PG VSS rhigh w=1u l=30u
+XRZ NCC PG VSS rhigh w=1u l=50u
 
 * power-down: PG and D2 to VDD, so the mirror and the second stage are off
 XMPG PG PD_B VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u

@@ -28,9 +28,19 @@ The nulling resistor is the largest single term. Its zero sits at 1 / (2 pi Cc (
 
 ## Fix
 
-Not fixed yet. A nulling resistor that tracks 1/gm6 (a MOS in triode biased from the second stage) or a larger Rz with margin at bcs would remove the main term. Any change must be checked at the three crossing temperatures and at the wake-up budget, which the Miller capacitor sets.
+XRZ is lengthened from 30 to 50 um (50 squares), so the zero sits lower and gives more lead at every corner, and most at res and cap bcs, where it had moved up. On the extracted core the crossing had lost another 5 deg (38.2 deg at 165.7 kHz, runs/crossings.txt on commit 2cb87f5), and the longer XRZ brings it back above the row:
 
-## Runs
+| Corner, loop bench, extracted core | XRZ 30 um | XRZ 50 um |
+|---|---|---|
+| typical | 51.5 deg, 90.1 kHz | 60.1 deg, 94.8 kHz |
+| slow_cold | 50.4 deg, 113.4 kHz | 58.0 deg, 141.6 kHz |
+| fast_hot | 52.6 deg, 77.7 kHz | 57.6 deg, 78.8 kHz |
+| ss_passives_fast_cold (-40 C) | 38.2 deg, 165.7 kHz | 46.8 deg, 184.0 kHz |
+| ss_passives_fast_room (27 C) | 46.7 deg, 115.7 kHz | 54.2 deg, 120.2 kHz |
+
+The wake-up gains from the same change, because the loop rings less after the kick (wakeup bench, extracted core): 12.6 to 9.6 us at typical, 13.1 to 12.9 us at fast_hot, 19.97 to 15.6 us at ff MOS with res and cap wcs at 85 C, and 12.0 to 12.7 us at slow_cold.
+
+## Runs before the fix
 
 loop bench, schematic netlist, commit 684a069 (runs/crossings.txt), and diagnostic copies of its deck at ss_passives_fast_cold (build/crossings/diag/loop/):
 
