@@ -26,7 +26,7 @@ Inside, a current-mode (Banba) core sums a PTAT current and a junction-voltage c
 
 ## Using the macro
 
-Hold PD low to run the macro. After PD falls, VREF settles within 0.5 % in 13 us at the worst corner (20 us is the limit), and it never rises above 0.63 V on the way, so you can start conversions 20 us after PD falls. On a power-up with PD low, VREF also stays below 0.63 V.
+Hold PD low to run the macro. After PD falls, VREF settles within 0.5 % in under 14 us at every corner, mismatch samples included (20 us is the limit), and it never rises above 0.63 V on the way, so you can start conversions 20 us after PD falls. On a power-up with PD low, VREF also stays below 0.63 V.
 
 VREF falls as the code rises, in steps of 0.60 % or less. To trim a die, measure VREF at code 1000 and pick the code whose value is nearest 0.6 V. The codes cover a die that reads up to 4.6 % off at code 1000. The step is a ratio of resistor units, so it holds over temperature and supply, and the correction that a code makes at one temperature carries to the others.
 
@@ -34,29 +34,31 @@ The output is a two-stage buffer, stable with 10 pF and 200 kOhm. Keep the load 
 
 ## Figures
 
-Every figure comes from one run of `make test` on a clean clone of commit 2cb87f5 (signoff/quasibandgap.toml, folder build/signoff/quasibandgap/spec/), with the drawn core extracted and the other blocks as schematics. The bench is named in each row. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case resistors, capacitors and junctions) and fast_hot (ff, 1.32 V, 85 C, best-case). Every row of the specification is met; the stretch goal for noise is missed.
+Every figure comes from one run of `make test` on a clean clone of commit 7a6567c (signoff/quasibandgap.toml, folder build/signoff/quasibandgap/spec/), with the drawn core extracted and the other blocks as schematics. The bench is named in each row. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case resistors, capacitors and junctions) and fast_hot (ff, 1.32 V, 85 C, best-case). Every row of the specification is met; the stretch goal for noise is missed.
 
 | Figure | Bench | typical | slow_cold | fast_hot | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|
 | VREF at code 1000 | dc | 0.5998 V | 0.6001 V | 0.6021 V | 0.5964 to 0.6036 V at typical, 0.582 to 0.618 V | met | extracted |
 | VREF before trim, mean +/- 3 sigma of 30 mismatch samples | dc | 0.5867 to 0.6135 V | | | 0.582 to 0.618 V | met | extracted |
 | TC, box, -40 to 85 C, at the centring code (8 at every corner) | tc | 17.9 ppm/C | 23.4 ppm/C | 25.0 ppm/C | 50 ppm/C (stretch 30) | met, stretch met | extracted |
-| Line regulation, 1.08 to 1.32 V | line | 1.37 mV/V | 0.92 mV/V | 2.99 mV/V | 5 mV/V | met | extracted |
-| PSRR at 1 kHz, buffer loaded | psrr | 47.2 dB | 45.9 dB | 45.1 dB | 40 dB | met | extracted |
+| Line regulation, 1.08 to 1.32 V | line | 1.37 mV/V | 0.92 mV/V | 2.98 mV/V | 5 mV/V | met | extracted |
+| PSRR at 1 kHz, buffer loaded | psrr | 47.2 dB | 45.9 dB | 45.0 dB | 40 dB | met | extracted |
 | Supply current, load included | supply | 16.9 uA | | | 24 uA | met | extracted |
 | Supply current with PD high | powerdown | | | 92.5 nA | 100 nA | met | extracted |
-| Wake-up to 0.5 % after PD falls | wakeup | 12.6 us | 12.0 us | 13.1 us | 20 us | met | extracted |
-| Wake-up, worst of 30 mismatch samples | wakeup | 12.8 us | 13.3 us | | 20 us | met | extracted |
-| Highest VREF after PD falls | wakeup | 0.606 V | 0.600 V | 0.620 V | 0.63 V | met | extracted |
-| Highest VREF on a 20 us supply ramp, PD low | powerup | 0.611 V | 0.600 V | 0.626 V | 0.63 V | met | extracted |
+| Wake-up to 0.5 % after PD falls | wakeup | 9.6 us | 12.7 us | 12.9 us | 20 us | met | extracted |
+| Wake-up, worst of 30 mismatch samples | wakeup | 9.8 us | 13.5 us | | 20 us | met | extracted |
+| Highest VREF after PD falls | wakeup | 0.601 V | 0.603 V | 0.613 V | 0.63 V | met | extracted |
+| Highest VREF on a 20 us supply ramp, PD low | powerup | 0.601 V | 0.600 V | 0.617 V | 0.63 V | met | extracted |
 | VREF after a 10 ms supply ramp, PD low | startup | 0.5998 V | 0.6001 V | 0.6021 V | 0.573 to 0.627 V | met | extracted |
 | Largest trim step | trim | 0.596 % | 0.595 % | 0.600 % | 0.6 % | met | extracted |
 | Trim coverage | trim | 4.66 % | 4.66 % | 4.65 % | 4.5 % | met | extracted |
 | Trim coverage of a die that reads low | trim | 4.83 % | 4.83 % | 4.82 % | 4.5 % | met | extracted |
-| Core loop phase margin (crossover) | loop | 51.5 deg (90 kHz) | 50.4 deg (113 kHz) | 52.6 deg (78 kHz) | 45 deg | met | extracted |
+| Core loop phase margin (crossover) | loop | 60.1 deg (95 kHz) | 58.0 deg (142 kHz) | 57.6 deg (79 kHz) | 45 deg | met | extracted |
 | Buffer phase margin, 10 pF and 200 kOhm (crossover) | buffer | 72.5 deg (918 kHz) | 74.4 deg (803 kHz) | 71.0 deg (1.12 MHz) | 45 deg | met | extracted |
 | Output noise, 0.1 to 10 Hz | noise | 37.1 uVrms | | | 20 uVrms (stretch) | stretch missed | extracted, estimate from .noise |
 | Largest difference of model and transistor VREF, -40 to 85 C | model | 0.50 mV | 0.69 mV | 0.10 mV | 1 mV | met | model against extracted |
+
+Beyond the three corners, the shortest benches also ran where the specification's ranges cross: slow transistors at 1.32 V, fast ones at 1.08 V, and slow transistors with fast passives and the reverse, each at -40, 27 and 85 C (`make crossings`, runs/crossings.txt, same commit). Every row holds there except the TC with slow transistors and fast resistors, 66.5 ppm/C, where the low resistance runs the junctions at a higher current density; the loop margin there is 46.8 deg at -40 C, and line regulation reaches 4.39 mV/V with fast transistors and slow passives at 85 C.
 
 Noise is an estimate from a .noise analysis at typical (17.3 uV/rtHz at 1 Hz), because ngspice's devices are silent in a transient. At fast_hot the extracted core's operating point comes from ngspice's transient fallback, so noise is given at typical alone. The loop margins are measured in a transient by Tian's double injection at sine tones around the crossover, for the same reason; on the schematic this agrees with an AC analysis within 0.11 deg (runs/tian.txt).
 
@@ -80,7 +82,7 @@ The error model (model/) predicts VREF from the core's equations with parameters
 | Line regulation at the corner's temperature | 0.76 / 1.37 mV/V | 0.73 / 0.92 mV/V | 0.75 / 2.99 mV/V |
 | Largest trim step | 0.595 / 0.596 % | 0.595 / 0.595 % | 0.595 / 0.600 % |
 
-The model follows VREF over temperature within 0.7 mV at every corner. It carries about half of the line sensitivity at typical and a quarter at fast_hot, so for supply effects use the transistor figures. At fast_hot the transistors' trim step grows to 0.600 % while the model's stays at the unit ratio, so a term of the trim path at 85 C is not in the model. A planted fault that widens one device of the op-amp's load mirror by 10 % moves VREF by 12 mV at typical; the model, rebuilt from the faulted op-amp, follows it within 0.52 mV over temperature and gives a TC of 88.4 ppm/C where the transistors give 84.7 ppm/C (runs/model_fault.txt). model_agreement holds on the fault, and the row vref_typical catches it.
+The model follows VREF over temperature within 0.7 mV at every corner. It carries about half of the line sensitivity at typical and a quarter at fast_hot, so for supply effects use the transistor figures. At fast_hot the transistors' trim step grows to 0.600 % while the model's stays at the unit ratio, so a term of the trim path at 85 C is not in the model. A planted fault that widens one device of the op-amp's load mirror by 10 % moves VREF by 12 mV at typical; the model, rebuilt from the faulted op-amp, follows it within 0.52 mV over temperature and gives a TC of 88.4 ppm/C where the transistors give 84.7 ppm/C (runs/model_fault.txt, on commit 2cb87f5, before the nulling resistor was lengthened, which moves no DC figure). model_agreement holds on the fault, and the row vref_typical catches it.
 
 `make modelsweeps` uses the model for what is too long to simulate on transistors: VREF over temperature at all 16 codes, and over temperature and supply at code 1000, at every corner (runs/model_codes.txt and runs/model_grid.txt).
 
@@ -89,7 +91,7 @@ The model follows VREF over temperature within 0.7 mV at every corner. It carrie
 | Part | Area | Source |
 |---|---|---|
 | qbg_core, drawn | 674.8 x 249.8 um, 168,565 um2 | signoff figure qbg_core.area_um2, signoff/qbg_core.toml |
-| qbg_opamp, qbg_startup, qbg_trim, qbg_buffer, qbg_pdctl | about 38,100 um2 | estimate, three times their summed device area (runs/area.txt) |
+| qbg_opamp, qbg_startup, qbg_trim, qbg_buffer, qbg_pdctl | about 38,200 um2 | estimate, three times their summed device area (runs/area.txt) |
 | Macro | about 0.21 mm2 | sum |
 
 The other blocks are not drawn yet, so their area is an estimate from their devices, dominated by the op-amp's 12 pF Miller capacitor.
