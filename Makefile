@@ -112,7 +112,7 @@ modelsweeps: core layout
 	mkdir -p build/model runs
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "modelcodes"\ncommand = "python3 -m model.sweep codes"\ncell = $(MODEL_CELLS)\n\n[[bench]]\nname = "modelgrid"\ncommand = "python3 -m model.sweep grid"\ncell = $(MODEL_CELLS)\n' > $(MODEL_SWEEPS)
 	for sweep in codes grid; do \
-		{ echo "Error model predictions (make modelsweeps), not transistor simulations"; \
+		{ echo "Error model predictions (make modelsweeps, commit $$(git rev-parse --short HEAD)), not transistor simulations"; \
 		  signoff sim $(MODEL_SWEEPS) model$$sweep --samples 0 -j 3 2>&1 || echo "model$$sweep: signoff sim failed"; \
 		  for corner in typical slow_cold fast_hot; do \
 			echo; echo "$$corner:"; grep -v "^model: .*Nx=" build/signoff/model_sweeps.sim.model$$sweep/spec/model$$sweep/$$corner/command.log; \

@@ -21,12 +21,12 @@ Inside, a current-mode (Banba) core sums a PTAT current and a junction-voltage c
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
 | Load on VREF | up to 10 pF in parallel with 200 kOhm to VSS |
-| Supply ramp | 20 us to 10 ms from 0 V, PD low or high |
+| Supply ramp | 20 us to 10 ms from 0 V, PD low |
 | PD and TRIM levels | VSS and VDD, driven through up to 1 kOhm |
 
 ## Using the macro
 
-Hold PD low to run the macro. After PD falls, VREF settles within 0.5 % in under 14 us at every corner, mismatch samples included (20 us is the limit), and it never rises above 0.63 V on the way, so you can start conversions 20 us after PD falls. On a power-up with PD low, VREF also stays below 0.63 V.
+Hold PD low to run the macro. After PD falls, VREF settles within 0.5 % in under 14 us at every corner, and in every one of 30 mismatch samples at typical and at slow_cold (20 us is the limit), and it never rises above 0.63 V on the way, so you can start conversions 20 us after PD falls. On a power-up with PD low, VREF also stays below 0.63 V.
 
 VREF falls as the code rises, in steps of 0.60 % or less. To trim a die, measure VREF at code 1000 and pick the code whose value is nearest 0.6 V. The codes cover a die that reads up to 4.6 % off at code 1000. The step is a ratio of resistor units, so it holds over temperature and supply, and the correction that a code makes at one temperature carries to the others.
 
@@ -84,7 +84,7 @@ The error model (model/) predicts VREF from the core's equations with parameters
 
 The model follows VREF over temperature within 0.7 mV at every corner. It carries about half of the line sensitivity at typical and a quarter at fast_hot, so for supply effects use the transistor figures. At fast_hot the transistors' trim step grows to 0.600 % while the model's stays at the unit ratio, so a term of the trim path at 85 C is not in the model. A planted fault that widens one device of the op-amp's load mirror by 10 % moves VREF by 12 mV at typical; the model, rebuilt from the faulted op-amp, follows it within 0.52 mV over temperature and gives a TC of 88.4 ppm/C where the transistors give 84.7 ppm/C (runs/model_fault.txt, on commit 2cb87f5, before the nulling resistor was lengthened, which moves no DC figure). model_agreement holds on the fault, and the row vref_typical catches it.
 
-`make modelsweeps` uses the model for what is too long to simulate on transistors: VREF over temperature at all 16 codes, and over temperature and supply at code 1000, at every corner (runs/model_codes.txt and runs/model_grid.txt).
+`make modelsweeps` uses the model for what is too long to simulate on transistors: VREF over temperature at all 16 codes, and over temperature and supply at code 1000, at every corner (runs/model_codes.txt and runs/model_grid.txt, commit 2cb87f5).
 
 ## Area
 
