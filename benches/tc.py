@@ -11,7 +11,8 @@ from qbg import MeasurementError  # noqa: E402
 from qbg.drift import box_tc_ppm  # noqa: E402
 from qbg.ngspice import ngspice_errors, run_deck  # noqa: E402,F401
 from qbg.macro import (FIXTURE, SAMPLE, SETTLED_US, STEPPED_BITS, TEMPS, WINDOW_US,  # noqa: E402,F401
-                       code_bits, dead_points, fixed_bits, read_samples)
+                       code_bits, code_deck, dead_points, fixed_bits, read_samples,
+                       temperature_deck)
 from qbg.trim import CODES, nearest_code  # noqa: E402
 
 CENTRE_TEMP = 27
@@ -28,12 +29,7 @@ def simulate(folder, name, body):
 def centre_code(folder):
     """The code whose VREF is nearest 0.6 V at CENTRE_TEMP."""
     print(f"tc: VREF at every code, {CENTRE_TEMP} C", flush=True)
-    samples = "".join(SAMPLE.format(start=100 + WINDOW_US * (code + 1) - 5,
-                                    stop=100 + WINDOW_US * (code + 1), label=code,
-                                    table="codes.txt") for code in range(CODES))
-    body = (FIXTURE.format(bits=STEPPED_BITS) + "\n.control\n"
-            f"option temp={CENTRE_TEMP}\nsave v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n"
-            f"tran 0.2u {100 + WINDOW_US * CODES}u uic\n" + samples + ".endc")
+    body = code_deck(CENTRE_TEMP, "codes.txt")
     simulate(folder, "codes", body)
     codes, volts = read_samples(folder / "codes.txt", CODES, "code")
     for code, volt in zip(codes, volts):
@@ -46,12 +42,7 @@ def centre_code(folder):
 def sweep(folder, code):
     """VREF from -40 to 85 C at one code, as (temperatures, volts)."""
     print(f"tc: VREF over temperature at code {code}", flush=True)
-    runs = "".join(f"option temp={temp}\ntran 0.5u {SETTLED_US}u uic\n"
-                   + SAMPLE.format(start=SETTLED_US - 10, stop=SETTLED_US, label=temp,
-                                   table="temps.txt")
-                   + "destroy\n" for temp in TEMPS)
-    body = (FIXTURE.format(bits=fixed_bits(code)) + "\n.control\n"
-            "save v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n" + runs + ".endc")
+    body = temperature_deck(code, TEMPS, "temps.txt")
     simulate(folder, "temps", body)
     temps, volts = read_samples(folder / "temps.txt", len(TEMPS), "C")
     for temp, volt in zip(temps, volts):

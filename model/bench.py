@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 from model.predict import parts_at, report, terms_at, vref_at  # noqa: E402
 from qbg import MeasurementError, finite_array  # noqa: E402
 from qbg.drift import box_tc_ppm, line_mv_per_v  # noqa: E402
-from qbg.macro import (FIXTURE, SAMPLE, SETTLED_US, STEPPED_BITS, TEMPS, WINDOW_US,  # noqa: E402
-                       fixed_bits, read_samples)
+from qbg.macro import (FIXTURE, SAMPLE, SETTLED_US, TEMPS, code_deck, fixed_bits,  # noqa: E402
+                       read_samples, temperature_deck)
 from qbg.ngspice import run_deck  # noqa: E402
 from qbg.trim import CODES, UNTRIMMED, trim_figures  # noqa: E402
 
@@ -32,11 +32,7 @@ def transistors(folder, header, netlist, temps, corner_temp):
 
     # Sweep temperature at code 1000
     print("model: transistor VREF over temperature", flush=True)
-    fixture = FIXTURE.format(bits=fixed_bits(UNTRIMMED))
-    steps = "".join(f"option temp={temp}\ntran 0.5u {SETTLED_US}u uic\n"
-                    + SAMPLE.format(start=SETTLED_US - 10, stop=SETTLED_US, label=temp,
-                                    table="macro_temps.txt") + "destroy\n" for temp in temps)
-    body = fixture + ".control\nsave v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n" + steps + ".endc"
+    body = temperature_deck(UNTRIMMED, temps, "macro_temps.txt")
     by_temp = run("macro_temps", body, len(temps), "C")
 
     # Both supply ends at the corner's temperature
@@ -45,18 +41,14 @@ def transistors(folder, header, netlist, temps, corner_temp):
                     + SAMPLE.format(start=SETTLED_US - 10, stop=SETTLED_US, label=supply,
                                     table="macro_supplies.txt") + "destroy\n"
                     for supply in LINE_SUPPLIES)
+    fixture = FIXTURE.format(bits=fixed_bits(UNTRIMMED))
     body = (fixture + f".control\noption temp={corner_temp}\n"
             "save v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n" + steps + ".endc")
     by_supply = run("macro_supplies", body, len(LINE_SUPPLIES), "V")
 
     # Every code at the corner's temperature
     print("model: transistor VREF at every code", flush=True)
-    samples = "".join(SAMPLE.format(start=100 + WINDOW_US * (code + 1) - 5,
-                                    stop=100 + WINDOW_US * (code + 1), label=code,
-                                    table="macro_codes.txt") for code in range(CODES))
-    body = (FIXTURE.format(bits=STEPPED_BITS) + ".control\n"
-            f"option temp={corner_temp}\nsave v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n"
-            f"tran 0.2u {100 + WINDOW_US * CODES}u uic\n" + samples + ".endc")
+    body = code_deck(corner_temp, "macro_codes.txt")
     by_code = run("macro_codes", body, CODES, "code")
     return by_temp, by_supply, by_code
 

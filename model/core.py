@@ -31,8 +31,7 @@ class Unit:
 
     def string(self, units, top):
         """Resistance of a string of units whose top sits at top volts."""
-        middles = top * (np.arange(units) + 0.5) / units
-        return float(np.sum(np.interp(middles, self.volts, self.ohms)))
+        return self.tap(units, units, top)
 
     def tap(self, units, below, top):
         """Resistance from a tap below units up from VSS down to VSS."""

@@ -84,3 +84,22 @@ def read_samples(path, count, where):
         at = ", ".join(f"{value:g}" for value in labels[dead])
         raise MeasurementError(f"the core is not in its operating state at {where} {at}")
     return labels, vref
+
+
+def temperature_deck(code, temps, table):
+    """Control body: one power-up transient at each temperature, at one code."""
+    runs = "".join(f"option temp={temp}\ntran 0.5u {SETTLED_US}u uic\n"
+                   + SAMPLE.format(start=SETTLED_US - 10, stop=SETTLED_US, label=temp, table=table)
+                   + "destroy\n" for temp in temps)
+    return (FIXTURE.format(bits=fixed_bits(code)) + "\n.control\n"
+            "save v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n" + runs + ".endc")
+
+
+def code_deck(temp, table):
+    """Control body: one power-up transient that steps through every code, at one temperature."""
+    samples = "".join(SAMPLE.format(start=100 + WINDOW_US * (code + 1) - 5,
+                                    stop=100 + WINDOW_US * (code + 1), label=code,
+                                    table=table) for code in range(CODES))
+    return (FIXTURE.format(bits=STEPPED_BITS) + "\n.control\n"
+            f"option temp={temp}\nsave v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n"
+            f"tran 0.2u {100 + WINDOW_US * CODES}u uic\n" + samples + ".endc")

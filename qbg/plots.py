@@ -35,6 +35,15 @@ def figure():
     return fig, axes
 
 
+def finish(fig, axes, xlabel, ylabel, title, path):
+    """Label, title and legend, then write the figure."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(fontsize=7)
+    save(fig, path)
+
+
 def save(fig, path):
     fig.tight_layout()
     fig.savefig(path)
@@ -48,11 +57,8 @@ def temperature(spec, out):
         temps, model, macro = model_comparison(spec / "model" / corner / "command.log")
         line, = axes.plot(temps, macro, "o-", markersize=3, label=f"{corner}, transistors")
         axes.plot(temps, model, "--", color=line.get_color(), label=f"{corner}, model")
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("VREF (V)")
-    axes.set_title("VREF at code 1000, extracted core")
-    axes.legend(fontsize=7)
-    save(fig, out / "vref_temperature.png")
+    finish(fig, axes, "Temperature (C)", "VREF (V)", "VREF at code 1000, extracted core",
+           out / "vref_temperature.png")
 
 
 def supply(spec, out):
@@ -60,11 +66,8 @@ def supply(spec, out):
     for corner in CORNERS:
         vdd, vref = read_columns(spec / "line" / corner / "line.txt", ("supply", "v(vref)"))
         axes.plot(vdd, (vref - vref.mean()) * 1e3, "o-", markersize=3, label=corner)
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("VREF - mean (mV)")
-    axes.set_title("VREF against supply, code 1000, extracted core")
-    axes.legend(fontsize=7)
-    save(fig, out / "vref_supply.png")
+    finish(fig, axes, "VDD (V)", "VREF - mean (mV)", "VREF against supply, code 1000, extracted core",
+           out / "vref_supply.png")
 
 
 def codes(spec, out):
@@ -73,11 +76,8 @@ def codes(spec, out):
         code, vref = read_columns(spec / "trim" / corner / "trim.txt", ("code", "v(vref)"))
         axes.plot(code, vref, "o-", markersize=3, label=corner)
     axes.axhline(0.6, color="grey", linewidth=0.8)
-    axes.set_xlabel("Trim code")
-    axes.set_ylabel("VREF (V)")
-    axes.set_title("VREF at the 16 trim codes, extracted core")
-    axes.legend(fontsize=7)
-    save(fig, out / "vref_codes.png")
+    finish(fig, axes, "Trim code", "VREF (V)", "VREF at the 16 trim codes, extracted core",
+           out / "vref_codes.png")
 
 
 def wakeup(spec, out):
@@ -89,11 +89,8 @@ def wakeup(spec, out):
     axes.plot((time[shown] - edge) * 1e6, pd[shown] / 2, label="PD / 2")
     for limit in (0.995, 1.005):
         axes.axhline(limit * vref[-1], color="grey", linewidth=0.6)
-    axes.set_xlabel("Time from PD falling (us)")
-    axes.set_ylabel("V")
-    axes.set_title("Wake-up, typical, extracted core")
-    axes.legend(fontsize=7)
-    save(fig, out / "wakeup.png")
+    finish(fig, axes, "Time from PD falling (us)", "V", "Wake-up, typical, extracted core",
+           out / "wakeup.png")
 
 
 def main(argv):
