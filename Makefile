@@ -14,10 +14,14 @@ SHELL := /bin/bash
 all: core
 
 # Type out the core netlist from its sizes
-core: cells/qbg_core.spice
+core: cells/qbg_core.spice benches/cuts.spice
 
 cells/qbg_core.spice: cells/make_qbg_core.py
 	$(PYTHON) cells/make_qbg_core.py
+
+# Type out the loop cuts from the top level
+benches/cuts.spice: benches/make_cuts.py cells/quasibandgap.spice
+	$(PYTHON) benches/make_cuts.py
 
 # Draw the core from the kit's PCells
 layout: build/gds/qbg_core.gds

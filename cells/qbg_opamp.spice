@@ -1,10 +1,8 @@
 * qbg_opamp: core loop amplifier
-.subckt qbg_opamp VDD VSS D1 D2 TAIL PG VCP PD PD_B
+.subckt qbg_opamp VDD VSS D1 D2 TAIL PG VCP NBIAS PD_B
 
-* bias, VSG of XMBP over XRB, into the NBIAS diode
-* A PMOS with its gate at ground gave a bias that grew by 70 % from 1.08 to 1.32 V, and
-* that ripple set the PSRR. XMBP's gate drive moves only by its log of XMBL's current.
-* The bias is not taken from the core mirror because that closes a positive loop on PG.
+* bias, VSG of XMBP over XRB, into the NBIAS diode; not from the core mirror, which would
+* close a positive loop on PG (design note on the op-amp bias and the supply)
 XRB VDD NBS VSS rhigh w=0.5u l=320u
 XMBP NBX NBS VDD VDD sg13_lv_pmos w=8u l=2u as=2.4e-12 ad=2.4e-12 ps=16.6u pd=16.6u
 XMBO NBIAS NBX NBS VDD sg13_lv_pmos w=4u l=1u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
@@ -49,7 +47,9 @@ XM7C PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4
 XM7D PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XM7E PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
 XM7F PG NBIAS N7F VSS sg13_lv_nmos w=2u l=10u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u
-XM7S N7F PD_B VSS VSS sg13_lv_nmos w=12u l=0.13u as=3.6e-12 ad=3.6e-12 ps=24.6u pd=24.6u ; short L, off in power-down
+* The sink's footer is one tail footer wide, not six. At 12 um it leaked 11.7 nA in
+* power-down (fast_hot), and at 2 um it drops under 1 mV in operation.
+XM7S N7F PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6u pd=4.6u ; short L, off in power-down
 
 * Miller compensation, 12 pF for a 120 kHz crossover with the mirror gates on PG; the nulling
 * resistor is 50 squares so that its zero still leads at the crossover with rhigh and cmim at bcs

@@ -34,7 +34,8 @@ def test_powerup(wrdata, capsys):
     vref = 0.6 * (1 - np.exp(-time / 2e-6)) + 0.03 * np.exp(-0.5 * ((time - 20e-6) / 1e-6) ** 2)
     path = wrdata({"time": time, "v(vref)": vref, "v(pd)": np.zeros_like(time)})
     assert main(["powerup", str(path)]) == 0
-    assert figures(capsys.readouterr().out) == {"vref_peak_v": pytest.approx(0.63, abs=1e-4)}
+    assert figures(capsys.readouterr().out) == {"vref_peak_v": pytest.approx(0.63, abs=1e-4),
+                                                "overshoot_pct": pytest.approx(5.0, abs=0.01)}
 
 
 @pytest.mark.parametrize("kind", ["wakeup", "powerup"])
