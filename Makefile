@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/qbg_core.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted crossings modelsweeps plots clean
+.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian area crossings modelsweeps plots clean
 
 all: core
 
@@ -58,23 +58,28 @@ pending:
 	@cat signoff/pending
 
 # Record the VREF spread over 300 mismatch samples in runs/
-spread300: core
+spread300: core layout
 	mkdir -p runs
-	signoff sim $(CONFIG) dc --corner typical --samples 300 | tee runs/spread300.txt
+	{ echo "VREF over 300 mismatch samples at typical, extracted core (make spread300, commit $$(git rev-parse --short HEAD))"; \
+	  signoff sim $(CONFIG) dc --corner typical --samples 300 -j 2; \
+	} 2>&1 | tee runs/spread300.txt
 
 # Record the closed-loop step estimates of both loop margins at every corner in runs/
-steps: core
+steps: core layout
 	mkdir -p runs
-	for corner in typical slow_cold fast_hot; do \
-		signoff sim $(CONFIG) loopstep --corner $$corner --samples 0; \
-		signoff sim $(CONFIG) bufferstep --corner $$corner --samples 0; \
-	done 2>&1 | tee runs/steps.txt
+	{ echo "Step estimates of both loop margins, extracted core (make steps, commit $$(git rev-parse --short HEAD))"; \
+	  for corner in typical slow_cold fast_hot; do \
+		signoff sim $(CONFIG) loopstep --corner $$corner --samples 0 -j 1; \
+		signoff sim $(CONFIG) bufferstep --corner $$corner --samples 0 -j 1; \
+	  done; \
+	} 2>&1 | tee runs/steps.txt
 
 # Record both loop margins at every corner, the AC analyses where Newton converges,
 # and a run at half the tone amplitude, in runs/
-tian: core
+tian: core layout
 	mkdir -p runs
-	{ for corner in typical slow_cold fast_hot; do \
+	{ echo "Loop margins by Tian's injection and by AC analysis, extracted core (make tian, commit $$(git rev-parse --short HEAD))"; \
+	for corner in typical slow_cold fast_hot; do \
 		for bench in loop buffer; do \
 			time signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1; \
 		done; \
@@ -85,18 +90,12 @@ tian: core
 	signoff sim $(CONFIG) loop buffer --corner typical --samples 0 -j 1 --at tone_scale=0.5; \
 	} 2>&1 | tee runs/tian.txt
 
-# Run every bench of the macro on the extracted core at every corner, without mismatch,
-# and record the figures in runs/
-MODEL_CELLS := ["qbg_core", "qbg_opamp", "qbg_startup", "qbg_trim", "qbg_buffer", "qbg_pdctl"]
-EXTRACTED_BENCHES := dc supply powerdown wakeup powerup startup loop buffer psrr noise line trim tc
-
-extracted: core layout
-	mkdir -p build/extracted-macro runs
-	printf 'include = "$(CONFIG)"\n\n[[cell]]\nname = "qbg_core"\nlayout = "build/gds/qbg_core.gds"\n' \
-		> build/extracted-macro/macro_extracted.toml
-	{ for bench in $(EXTRACTED_BENCHES); do \
-		signoff sim build/extracted-macro/macro_extracted.toml $$bench --samples 0 -j 3 || echo "$$bench: signoff sim failed"; \
-	done; } 2>&1 | tee runs/extracted.txt
+# Record the area estimate of the blocks that are not drawn in runs/
+area:
+	mkdir -p runs
+	{ echo "Area estimate of the undrawn blocks (make area, commit $$(git rev-parse --short HEAD))"; \
+	  $(PYTHON) -m qbg.area; \
+	} | tee runs/area.txt
 
 # Run the shortest bench of each block at the crossings of the specification's ranges,
 # two at a time, and record every figure or failure in runs/
@@ -106,6 +105,7 @@ crossings: core
 
 # Predict from the error model what the transistors cannot give in CI time: VREF over
 # temperature at every code, and over temperature and supply, at every corner
+MODEL_CELLS := ["qbg_core", "qbg_opamp", "qbg_startup", "qbg_trim", "qbg_buffer", "qbg_pdctl"]
 MODEL_SWEEPS := build/model/model_sweeps.toml
 
 modelsweeps: core layout
