@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of quasibandgap was reviewed before design work by reviewers who had only the specification, its limits and the plan. They worked concrete cases through it by hand against the kit's npn13G2, rhigh and MOS data, and reported only faults they could show. The plan was fixed before the first circuit. A second reading of the plan added two cases (DR8 and DR9). No limit was eased.
+The plan of quasibandgap was reviewed before design work by reviewers who had only the specification, its limits and the plan. They worked concrete cases through it by reading and calculation against the kit's npn13G2, rhigh and MOS data, and reported only faults they could show. The plan was fixed before the first circuit. A second reading of the plan added two cases (DR8 and DR9). No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan of quasibandgap was reviewed before design work by reviewers who had on
      - serious
      - The wake-up row timed settling to VREF's own final value. A core that stays off after PD falls reads 0 V and counts as settled at once, and one stuck at half current passes too.
      - The wakeup bench runs, sleeps and wakes. The value before sleep is the final value, VREF must fall below 0.1 V in sleep, and the run fails unless VREF returns to within 0.5 % of the value before sleep.
-     - row wakeup, project row wakeup_mismatch, planted fault startup_weak_kick (a kick of 0.3/3 um that wakes the core in 22 to 25 us, while the 10 ms startup row passes), tests of ``qbg.wakeup``
+     - row wakeup, project row wakeup_mismatch, planted fault startup_weak_kick (the kick's node-A injection drawn 3/5 um instead of 18/5 um, which wakes the core in 29.6 us at slow_cold and 18.4 us at typical on the schematic, while the 10 ms startup row passes), tests of ``qbg.wakeup``
    * - DR9
      - moderate
      - The coverage formula measured the error from V_mid, half a step below the untrimmed code 1000. A die at -4.4 % at code 1000 is left 0.42 % low by the top code, more than half a step, while the formula reported 4.57 % coverage.
@@ -107,3 +107,49 @@ The first circuit met most rows at its three corners on the schematic. A review 
      - LVS merges series resistors and accepts 1 %, so R2B drawn 2 units short or one R3 segment unit missing would pass it while moving the TC by about 9 ppm/C or VREF by 0.6 %.
      - The project's own count of the rhigh units of every string and tap segment in the extracted netlist, compared exactly with the netlist writer's counts, and a 'tool:' row in signoff/pending for what LVS cannot see.
      - ``make layoutcheck`` in CI, tests of ``qbg.unitcount``
+
+Review of the drawn core and the error model
+--------------------------------------------
+
+The circuit, the drawn core and the error model were read again after the core was drawn, when every row of the specification was met. The netlists were read beside wake-up and power-up waveforms at the corners, and the error model with mutations applied to a copy. Each finding below was kept only after it was checked against a run or a file. The last column gives whether the fix is in the design yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 24 22 9
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - CR1
+     - serious
+     - fast_hot, PD falls: the op-amp's second stage pulls against the kick (D2 near 0.89 V), so PG stands at 0.860 V, against 0.817 V in operation, when the kick lets go. VCORE dips from 0.581 to 0.447 V, and most of the 12.9 us wake-up is the recovery from that dip.
+     - The op-amp does not pull against the kick, and the kick lets go gradually.
+     - project rows wakeup_overshoot and powerup_overshoot at every corner (wakeup and powerup benches), row wakeup
+     - open
+   * - CR2
+     - serious
+     - fast_hot: the buffer's hold timer is charged by a copy of IB, so it ends earliest where the loop is slowest, 3.8 us after PD falls and at the bottom of the dip. VREF overshoots its final value by 1.9 %, and by 3.7 % in one mismatch sample. After a PD pulse of 200 ns the partly discharged core is overdriven and the buffer is released into it.
+     - A hold that ends when the core has settled and is re-armed by any PD pulse. Overshoot rows at 0.5 % of the final value, and a bench of short PD pulses.
+     - project rows wakeup_overshoot and powerup_overshoot and the rows of the short-pulse bench pdpulse, at every corner
+     - open
+   * - CR3
+     - serious
+     - slow_cold, -30 C, 1.20 V: the operating point of the model's buffer block came from the transient fallback, and the model took an offset of -2.64 mV from it. The predicted VREF was 2.6 mV off, and the model's grid record gave a line regulation of 9.56 mV/V.
+     - Block runs whose operating point did not converge are refused, and every term is bounded and smooth over temperature.
+     - tests of the refusal and of the bounds in tests/test_model.py, model bench at every corner
+     - open
+   * - CR4
+     - serious
+     - A flipped sign of the buffer offset, an inverted M4 ratio error, a tap one unit low and a halved unit resistance each passed all 370 tests, because the core's tests used no offsets and exact ratios.
+     - Known-answer tests with non-zero terms of both signs.
+     - known-answer tests in tests/test_model.py, each of the listed mutations failing a test in runs/model_mutations.txt
+     - open
+   * - CR5
+     - moderate
+     - fast_hot: the model gives 0.75 mV/V of line regulation, against 2.98 mV/V from the transistors (line bench).
+     - The missing term is found and modelled.
+     - project row on the model's line regulation
+     - open
