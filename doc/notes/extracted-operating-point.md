@@ -16,7 +16,7 @@ In an operating point the capacitors are open, so each of these rows of the matr
 
 ### Self-heating junctions in Newton iteration
 
-Magic writes the npn13G2 without selft, so the extracted junctions take the kit's default selft=1, while the schematic gives selft=0. With self-heating on, ngspice's VBIC returns NaN in Newton iteration ("The temperature limiting function received NaN") in two cases, found with one or two junctions alone (hbt_typ, hbt_bcs and hbt_wcs):
+The schematic sets selft=0 on every npn13G2, which is the project's own choice. Magic's extraction writes the junctions as the kit draws them, so the extracted core keeps the kit's default selft=1. With self-heating on, ngspice's VBIC returns NaN in Newton iteration ("The temperature limiting function received NaN") in two cases, found with one or two junctions alone (hbt_typ, hbt_bcs and hbt_wcs):
 
 | Junction | Below 25 C | 25 to about 55 C | From about 60 C |
 |---|---|---|---|
@@ -25,7 +25,7 @@ Magic writes the npn13G2 without selft, so the extracted junctions take the kit'
 
 With selft=0 a diode-connected junction at 40 nA converges at every one of these points, and its VBE differs from the self-heating one by 0.45 uV at 27 C.
 
-The junction array of the core has 92 dummies with collector, base and emitter on VSS. They sit at zero bias in every state, so at typical their thermal nodes go to NaN and Newton never declares convergence, although every other node is equal between the last two iterates to the six digits printed. Source stepping fails the same way. At fast_hot every junction goes to NaN. Note that even with selft=0 on every extracted junction, Newton does not converge at fast_hot, as on the schematic (the emitter-resistance factor of hbt_bcs).
+The junction array of the core has 92 dummies with collector, base and emitter on VSS. They sit at zero bias in every state, so at typical their thermal nodes go to NaN and Newton never declares convergence, although every other node is equal between the last two iterates to the six digits printed. Source stepping fails the same way. At fast_hot every junction goes to NaN. Note that even with selft=0 on every extracted junction, Newton does not converge at fast_hot, and neither does it on the schematic (the emitter-resistance factor of hbt_bcs). The self-heating adds the NaN, but it is not what makes fast_hot fall back.
 
 ## Fix
 
@@ -33,13 +33,30 @@ Add `pivtol=1e-16` to the [spice] options of both configurations. It is below th
 
 The selft of the schematic junctions stays 0. Setting the kit's default there would not make the two netlists agree at the dummies, which only the layout has, and would put the NaN into every Newton iteration of the schematic at fast_hot.
 
-What is left is the self-heating of the extracted junctions, which the project cannot set: signoff's extracted netlist is simulated as Magic writes it.
+The extracted junctions keep the kit's self-heating, because signoff simulates the extracted netlist as Magic writes it.
 
-The dummies are therefore drawn without their emitter window. Each dummy is a copy of the Nx=1 npn13G2 with every other layer (active, implants, the nSD block, the collector and base contacts and their metal), so its neighbours see the same surroundings, but Magic finds an npn13G2 only where an emitter window lies, and the extracted netlist holds the 160 junctions of Q1, Q2 and Q3 alone. Without the emitter the contact bars fall outside the kit's npn13G2 region, where the ordinary rule asks 0.05 um of Metal1 around a contact bar (CntB.h1); the dummy's Metal1 is widened to that. DRC is clean and LVS matches (qbg_core configuration). With it, Newton converges at typical and slow_cold on the extracted core; at fast_hot every junction still goes to NaN from about 60 C, and the operating point there comes from the transient fallback.
+The dummies are therefore drawn without their emitter window. Each dummy is a copy of the Nx=1 npn13G2 with every other layer (active, implants, the nSD block, the collector and base contacts and their metal), so its neighbours see the same surroundings, but Magic finds an npn13G2 only where an emitter window lies, and the extracted netlist holds the 160 junctions of Q1, Q2 and Q3 alone. Without the emitter the contact bars fall outside the kit's npn13G2 region, where the ordinary rule asks 0.05 um of Metal1 around a contact bar (CntB.h1); the dummy's Metal1 is widened to that. DRC is clean and LVS matches (qbg_core configuration). With it, Newton converges at typical and slow_cold on the extracted core. At fast_hot every junction still goes to NaN from about 60 C, and the operating point there comes from the transient fallback, as it does on the schematic.
 
 ### Guesses for the wake-up nets
 
 The power-up guesses cover 30 nets. The start-up and buffer cells now under revision add 12 internal nets (SB, X, NR, NRF, NKD, NT and NJ in the start-up, FOOT, HOLD, ND, REL and TM in the buffer) that have none. With these cells, Newton no longer converges at slow_cold (101 iterations), and the transient fallback stops with a timestep too small. With guesses for the 12 nets, taken from the same power-up, Newton converges in 59 iterations. The guesses in benches/powerup.spice must follow the nets of those cells once they are settled.
+
+## Runs that fall back
+
+When Newton iteration and source stepping fail, ngspice logs "Note: Transient op started" and takes the operating point from a transient with the supplies ramped up (the optran line of the configurations). The operating point is then the end of that transient, not a converged Newton solution, so an AC or noise analysis there is no linearisation at a converged point. You can find the fallback in a bench's run.log by that line.
+
+Only the benches with an operating point can fall back: dc, noise, core (qbg_core configuration), loopac and bufferac (loop AC configuration), and the block runs of the model bench. Every other bench (supply, powerdown, wakeup, powerup, startup, loop, buffer, loopstep, bufferstep, psrr, line, trim and tc) runs its transients from uic. The table below gives the runs at commit 8ff687c, each bench at every corner and the dc bench with 30 mismatch samples at typical.
+
+| Bench | Netlist | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| dc | extracted core | Newton, and the fallback in sample 13 of 30 | Newton | fallback (NaN, then source stepping fails) |
+| dc | schematic | Newton, and the fallback in samples 1, 5, 10 and 27 of 30 | Newton | fallback (source stepping fails, no NaN) |
+| core | extracted core | Newton | Newton | fallback |
+| noise | extracted core | Newton, 37.1 uVrms | Newton, 37.2 uVrms | fallback, 101.4 uVrms, not a figure |
+| loopac, bufferac | extracted core | Newton | Newton | fallback, the post refuses the AC figure |
+| model, mirror block (MOS only) | schematic | 9 fallbacks in 16 sweeps | 15 fallbacks in 16 sweeps | 10 fallbacks in 16 sweeps |
+
+The schematic, with selft=0 on every junction, falls back at fast_hot and in more typical samples than the extracted core. The noise row is the specification's at typical only, and a noise figure at fast_hot would not be one. The loop margins are measured in a transient at every corner, because an AC analysis at fast_hot would not be one either. The model bench's mirror block has no junction, so its fallback is a matter of the model's own block runs.
 
 ## Runs
 
