@@ -45,11 +45,12 @@ The power-up guesses cover 30 nets. The start-up and buffer cells now under revi
 
 When Newton iteration and source stepping fail, ngspice logs "Note: Transient op started" and takes the operating point from a transient with the supplies ramped up (the optran line of the configurations). The operating point is then the end of that transient, not a converged Newton solution, so an AC or noise analysis there is no linearisation at a converged point. You can find the fallback in a bench's run.log by that line.
 
-Only the benches with an operating point can fall back: dc, noise, core (qbg_core configuration), loopac and bufferac (loop AC configuration), and the block runs of the model bench. Every other bench (supply, powerdown, wakeup, powerup, startup, loop, buffer, loopstep, bufferstep, psrr, line, trim and tc) runs its transients from uic. The table below gives the runs at commit 8ff687c, each bench at every corner and the dc bench with 30 mismatch samples at typical.
+Only the benches with an operating point can fall back: dc, noise, core (qbg_core configuration), loopac and bufferac (loop AC configuration), and the block runs of the model bench. Every other bench (supply, powerdown, wakeup, powerup, startup, loop, buffer, loopstep, bufferstep, psrr, line, trim and tc) runs its transients from uic. The table below gives the runs at commit 8ff687c, each bench at every corner and the dc bench with 30 mismatch samples at typical, and the 300 samples of runs/spread300.txt on the same cells.
 
 | Bench | Netlist | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | dc | extracted core | Newton, and the fallback in sample 13 of 30 | Newton | fallback (NaN, then source stepping fails) |
+| dc, 300 samples (make spread300, commit 3ac7adf) | extracted core | Newton, and the fallback in samples 13, 78, 185, 193, 258, 290, 295 and 297 | | |
 | dc | schematic | Newton, and the fallback in samples 1, 5, 10 and 27 of 30 | Newton | fallback (source stepping fails, no NaN) |
 | core | extracted core | Newton | Newton | fallback |
 | noise | extracted core | Newton, 37.1 uVrms | Newton, 37.2 uVrms | fallback, 101.4 uVrms, not a figure |
