@@ -80,7 +80,7 @@ The first circuit met most rows at its three corners on the schematic. A review 
    * - RV2
      - serious
      - fast_hot: no loop or buffer margin was measured, because Newton never declares convergence with hbt_bcs at 85 C and AC after the transient fallback is wrong. Nodesets picked by the supply voltage also stopped Newton at slow_cold and 1.32 V.
-     - Both loop gains are measured in a transient at every corner, from sine tones injected by voltage and by current at the loop cut (Tian's method), each response taken from its products with sine and cosine over whole periods. It agrees with the AC analysis within 0.11 deg at typical and slow_cold (runs/tian.txt). The supply-keyed nodesets are gone, and each operating-point deck takes its guesses from its own power-up transient.
+     - Both loop gains are measured in a transient at every corner, from sine tones injected by voltage and by current at the loop cut (Tian's method), each response taken from its products with sine and cosine over whole periods. It agrees with the AC analysis within 0.12 deg at typical and slow_cold on the extracted core (runs/tian.txt). The supply-keyed nodesets are gone, and each operating-point deck takes its guesses from its own power-up transient.
      - rows loop_phase_margin and buffer_phase_margin at every corner, ``make tian``, tests of ``qbg.phasor``, crossings run
    * - RV3
      - serious

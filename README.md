@@ -89,7 +89,7 @@ The figures below are from one clean-clone run of `make test` on commit 7a6567c 
 | Core output at code 1000 (qbg_core row core_vcore) | core | extracted core | 0.5998 V | 0.6000 V | 0.6022 V | 0.582 to 0.618 V | met |
 | Core area (signoff figure qbg_core.area_um2) | | layout | 168,565 um2 | | | | |
 
-Both loop margins are measured in a transient: after power-up a small sine is injected at the loop cut, by voltage and by current (Tian's method), at a few frequencies around the crossover, because at fast_hot no operating point converges by Newton iteration. On the schematic the method agrees with the AC analysis within 0.11 deg at typical and slow_cold (`make tian`, runs/tian.txt). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (runs/crossings.txt, extracted core, commit 7a6567c); every row is met there except the TC with slow transistors and fast passives, 66.5 ppm/C. Every open item and its reason is in signoff/pending.
+Both loop margins are measured in a transient: after power-up a small sine is injected at the loop cut, by voltage and by current (Tian's method), at a few frequencies around the crossover, because at fast_hot no operating point converges by Newton iteration. On the extracted core the method agrees with the AC analysis within 0.12 deg at typical and slow_cold (`make tian`, runs/tian.txt, commit 19781c6). At fast_hot the AC analysis is refused, because its operating point comes from ngspice's transient fallback (row quasibandgap-selft in signoff/pending). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (runs/crossings.txt, extracted core, commit 7a6567c); every row is met there except the TC with slow transistors and fast passives, 66.5 ppm/C. Every open item and its reason is in signoff/pending.
 
 The macro has no logic, so no logic bench, OpenROAD flow or logic fault applies to it.
 
