@@ -88,7 +88,7 @@ def opamp(folder, header, netlist, conditions):
     """
     pair = writer.pair_lines()
     cards = ["VDD vdd 0 1.2", "VPDB pd_b 0 1.2", "VA a 0 0.6", "VD b a 0",
-             "XOP vdd 0 d1 d2 tail pg vcp pd_b qbg_opamp",
+             "XOP vdd 0 d1 d2 tail pg vcp nbias pd_b qbg_opamp",
              ".subckt pair D1 D2 A B TAIL VSS", *pair, ".ends pair",
              "XPAIR d1 d2 a b tail 0 pair"]
     lines = []
@@ -139,7 +139,7 @@ def buffer(folder, header, netlist, conditions):
     conditions: dicts with temp, vdd, vin and ib.
     """
     cards = ["VDD vdd 0 1.2", "VPDB pd_b 0 1.2", "VIN inp 0 0.6", "IB vdd ib 1u",
-             "XBUF vdd 0 inp out out ib 0 qbg_buffer", "XLOAD out 0 vref_load"]
+             "XBUF vdd 0 inp out out ib 0 0 pd_b qbg_buffer", "XLOAD out 0 vref_load"]
     lines = []
     for index, case in enumerate(conditions):
         lines += [f"option temp={case['temp']}", f"alter @vdd[dc]={case['vdd']}",

@@ -4,7 +4,7 @@ import sys
 
 from qbg import MeasurementError
 from qbg.drift import line_mv_per_v
-from qbg.overshoot import overshoot_pct
+from qbg.overshoot import overshoot_pct, pulse_recovery
 from qbg.loop import (check_converged_log, margin_from_tones, phase_margin, read_loop_gain,
                       read_tone_plan, tone_loop_gain)
 from qbg.step import step_figures
@@ -25,6 +25,11 @@ def powerup(path):
     time, vref, pd = read_columns(path, ("time", "v(vref)", "v(pd)"))
     return {"vref_peak_v": vref_peak_power_up(time, vref, pd),
             "overshoot_pct": overshoot_pct(time, vref, time[0])}
+
+
+def pdpulse(path):
+    settle, overshoot = pulse_recovery(*read_columns(path, ("time", "v(vref)", "v(pd)")))
+    return {"t_settle_us": settle * 1e6, "overshoot_pct": overshoot}
 
 
 def line(path):
@@ -60,7 +65,7 @@ def step(path):
 
 
 # kind: (function, its files)
-KINDS = {"wakeup": (wakeup, "FILE"), "powerup": (powerup, "FILE"),
+KINDS = {"wakeup": (wakeup, "FILE"), "powerup": (powerup, "FILE"), "pdpulse": (pdpulse, "FILE"),
          "line": (line, "FILE"), "trim": (trim, "FILE"),
          "loop": (loop, "FILE LOG"), "tian": (tian, "FILE PLAN"),
          "step": (step, "FILE")}

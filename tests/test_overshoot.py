@@ -1,12 +1,37 @@
-"""Overshoot tests"""
+"""Overshoot and PD-pulse recovery tests"""
 
 import numpy as np
 import pytest
 
 from qbg import MeasurementError
-from qbg.overshoot import overshoot_pct
+from qbg.overshoot import overshoot_pct, pulse_recovery
 
+RISE, FALL = 20e-6, 20.2e-6
 TAU = 2e-6
+
+
+def pulse_record(after, stop=60e-6):
+    """Time, VREF and PD with a PD pulse from RISE to FALL; VREF dips to 0.3 V in the
+    pulse and then follows after(t) from FALL."""
+    time = np.arange(0, stop, 10e-9)
+    pd = np.where((time >= RISE) & (time < FALL), 1.2, 0.0)
+    vref = np.full_like(time, 0.6)
+    vref[(time >= RISE) & (time < FALL)] = 0.3
+    later = time >= FALL
+    vref[later] = after(time[later] - FALL)
+    return time, vref, pd
+
+
+def test_recovery_from_below():
+    settle, over = pulse_recovery(*pulse_record(lambda t: 0.6 - 0.3 * np.exp(-t / TAU)))
+    assert settle == pytest.approx(TAU * np.log(100), rel=2e-3)
+    assert over == pytest.approx(0.0, abs=1e-6)
+
+
+def test_recovery_with_overshoot():
+    settle, over = pulse_recovery(*pulse_record(lambda t: 0.6 * (1 + 0.02 * np.exp(-t / TAU))))
+    assert settle == pytest.approx(TAU * np.log(4), rel=2e-3)
+    assert over == pytest.approx(2.0, rel=1e-3)
 
 
 def test_overshoot_sign_and_order():
@@ -32,3 +57,24 @@ def test_unsettled_end_fails():
     time = np.arange(0, 40e-6, 10e-9)
     with pytest.raises(MeasurementError):
         overshoot_pct(time, 0.6 * (1 - np.exp(-time / 20e-6)), 0.0)
+
+
+def test_pulse_that_never_recovers_fails():
+    with pytest.raises(MeasurementError):
+        pulse_recovery(*pulse_record(lambda t: np.full_like(t, 0.5)))
+
+
+def test_two_pulses_fail():
+    time, vref, pd = pulse_record(lambda t: np.full_like(t, 0.6))
+    pd[(time > 40e-6) & (time < 41e-6)] = 1.2
+    with pytest.raises(MeasurementError):
+        pulse_recovery(time, vref, pd)
+
+
+def test_garbled_record_fails():
+    time, vref, pd = pulse_record(lambda t: np.full_like(t, 0.6))
+    vref[100] = np.nan
+    with pytest.raises(MeasurementError):
+        pulse_recovery(time, vref, pd)
+    with pytest.raises(MeasurementError):
+        pulse_recovery(time[:-1], vref, pd)

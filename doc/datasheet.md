@@ -60,7 +60,7 @@ Every figure comes from one run of `make test` on a clean clone of commit 7a6567
 
 Beyond the three corners, the shortest benches also ran where the specification's ranges cross: slow transistors at 1.32 V, fast ones at 1.08 V, and slow transistors with fast passives and the reverse, each at -40, 27 and 85 C (`make crossings`, runs/crossings.txt, same commit). Every row holds there except the TC with slow transistors and fast resistors, 66.5 ppm/C, where the low resistance runs the junctions at a higher current density; the loop margin there is 46.8 deg at -40 C, and line regulation reaches 4.39 mV/V with fast transistors and slow passives at 85 C.
 
-Noise is an estimate from a .noise analysis at typical (17.3 uV/rtHz at 1 Hz), because ngspice's devices are silent in a transient. At fast_hot the extracted core's operating point comes from ngspice's transient fallback, so noise is given at typical alone. The loop margins are measured in a transient by Tian's double injection at sine tones around the crossover, for the same reason; on the schematic this agrees with an AC analysis within 0.11 deg (runs/tian.txt).
+Noise is an estimate from a .noise analysis at typical (17.3 uV/rtHz at 1 Hz), because ngspice's devices are silent in a transient. The specification asks for noise at typical alone, and at fast_hot the extracted core's operating point comes from ngspice's transient fallback, so no noise figure is given there. The loop margins are measured in a transient by Tian's double injection at sine tones around the crossover, for the same reason; on the extracted core this agrees with an AC analysis within 0.12 deg at typical and slow_cold (runs/tian.txt).
 
 ![VREF against temperature](vref_temperature.png)
 

@@ -16,7 +16,7 @@ With the drawn core in the macro's configuration, every bench simulates the extr
 
 On the schematic the 0.05 us step is settled: 0.01 us gives 12.761 us against 12.756 us.
 
-KLU halves the time of a transient, but not every analysis survives it on this netlist. The dc bench's operating point at typical, which converges by Newton with the sparse solver, fell back to the transient operating point. The TC sweep, several transients in one session, stopped with a time step too small at 55 C and 65 C at the end of the supply ramp, at typical and at fast_hot. The 10 ms startup ramp ran for over 20 minutes at typical and fast_hot without finishing. The single transients from uic (wakeup, loop, buffer, line, trim, psrr, powerup, supply and powerdown) ran at every corner, and the 60 wake-up samples, with figures equal to the sparse solver's within 0.01 deg, 0.01 mV/V, 0.01 dB and 0.2 mV of peak (runs/extracted.txt against the same benches with KLU).
+KLU halves the time of a transient, but not every analysis survives it on this netlist. The dc bench's operating point at typical, which converges by Newton with the sparse solver, fell back to the transient operating point. The TC sweep, several transients in one session, stopped with a time step too small at 55 C and 65 C at the end of the supply ramp, at typical and at fast_hot. The 10 ms startup ramp ran for over 20 minutes at typical and fast_hot without finishing. The single transients from uic (wakeup, loop, buffer, line, trim, psrr, powerup, supply and powerdown) ran at every corner, and the 60 wake-up samples, with figures equal to the sparse solver's within 0.01 deg, 0.01 mV/V, 0.01 dB and 0.2 mV of peak (a record of those runs at commit 3640ff3, since deleted, against the same benches with KLU).
 
 ## Fix
 
