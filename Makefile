@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/qbg_core.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted crossings modelsweeps plots clean
+.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian extracted crossings modelsweeps mutations plots clean
 
 all: core
 
@@ -107,17 +107,25 @@ crossings: core
 # Predict from the error model what the transistors cannot give in CI time: VREF over
 # temperature at every code, and over temperature and supply, at every corner
 MODEL_SWEEPS := build/model/model_sweeps.toml
+# Taken once, before any record is written
+MODEL_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!runs' || echo ' with uncommitted changes')
 
 modelsweeps: core layout
 	mkdir -p build/model runs
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "modelcodes"\ncommand = "python3 -m model.sweep codes"\ncell = $(MODEL_CELLS)\n\n[[bench]]\nname = "modelgrid"\ncommand = "python3 -m model.sweep grid"\ncell = $(MODEL_CELLS)\n' > $(MODEL_SWEEPS)
 	for sweep in codes grid; do \
-		{ echo "Error model predictions (make modelsweeps, commit $$(git rev-parse --short HEAD)), not transistor simulations"; \
-		  signoff sim $(MODEL_SWEEPS) model$$sweep --samples 0 -j 3 2>&1 || echo "model$$sweep: signoff sim failed"; \
+		{ echo "Error model predictions (make modelsweeps, commit $(MODEL_COMMIT)), not transistor simulations"; \
+		  signoff sim $(MODEL_SWEEPS) model$$sweep --samples 0 -j 2 2>&1 || echo "model$$sweep: signoff sim failed"; \
 		  for corner in typical slow_cold fast_hot; do \
 			echo; echo "$$corner:"; grep -v "^model: .*Nx=" build/signoff/model_sweeps.sim.model$$sweep/spec/model$$sweep/$$corner/command.log; \
 		  done; } | tee runs/model_$$sweep.txt; \
 	done
+
+# Apply each deliberate test bug of tests/mutations to a scratch copy, and record which
+# tests catch it
+mutations:
+	mkdir -p runs
+	$(PYTHON) tests/mutations/run.py runs/model_mutations.txt
 
 # Draw the datasheet's plots from the runs of the last make test
 plots:

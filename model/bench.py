@@ -54,20 +54,22 @@ def transistors(folder, header, netlist, temps, corner_temp):
 
 
 def model(folder, header, netlist, temps, corner_temp, vdd):
-    """The model's VREF over temperature, at both supply ends and at every code."""
+    """The model's states over temperature, at both supply ends and at every code."""
     parts = parts_at(folder, header, temps)
     cases = [(temp, vdd) for temp in temps] + [(corner_temp, supply) for supply in LINE_SUPPLIES]
-    terms = terms_at(folder, header, netlist, parts, cases)
+    terms = terms_at(folder, header, netlist, parts, cases, codes=range(CODES))
     states = [vref_at(parts, case, term, UNTRIMMED) for case, term in zip(cases, terms)]
     for case, term, state in zip(cases, terms, states):
         report(case, term, state)
-    vref = np.array([state["vref"] for state in states])
 
     # Codes at the corner's temperature
     term = terms[temps.index(corner_temp)]
-    by_code = np.array([vref_at(parts, (corner_temp, vdd), term, code)["vref"]
-                        for code in range(CODES)])
-    return vref[:len(temps)], vref[len(temps):], by_code
+    by_code = [vref_at(parts, (corner_temp, vdd), term, code) for code in range(CODES)]
+    return states[:len(temps)], states[len(temps):], by_code
+
+
+def volts(states):
+    return np.array([state["vref"] for state in states])
 
 
 def largest_difference(predicted, simulated):
@@ -86,6 +88,29 @@ def figures(temps, by_temp, by_supply, by_code):
             "line": line_mv_per_v(np.array(LINE_SUPPLIES), by_supply), "step": step}
 
 
+def line_difference(predicted, simulated):
+    """Difference of the model's and the transistors' VREF change over the supply range, in mV/V."""
+    predicted = finite_array(predicted, "model VREF at the supply ends")
+    simulated = finite_array(simulated, "transistor VREF at the supply ends")
+    if predicted.size != 2 or simulated.size != 2:
+        raise MeasurementError("need VREF at both supply ends from the model and the transistors")
+    span = LINE_SUPPLIES[1] - LINE_SUPPLIES[0]
+    return abs(np.diff(predicted)[0] - np.diff(simulated)[0]) / span * 1e3
+
+
+def print_terms(temps, by_temp, by_supply):
+    """The PTAT and junction parts of the model's VREF over temperature and over the supply."""
+    for temp, state in zip(temps, by_temp):
+        print(f"model: {temp:4g} C  PTAT {state['ptat']:.6f} V  junction {state['junction']:.6f} V  "
+              f"trim tree {state['tree'] * 1e6:+6.1f} uV  buffer {(state['vref'] - state['vcore']) * 1e6:+6.1f} uV",
+              flush=True)
+    low, high = by_supply
+    changes = ", ".join(f"{name} {(high[key] - low[key]) * 1e6:+.1f} uV"
+                        for name, key in (("PTAT", "ptat"), ("junction", "junction"),
+                                          ("trim tree", "tree"), ("VREF", "vref")))
+    print(f"model: {LINE_SUPPLIES[0]:g} to {LINE_SUPPLIES[1]:g} V: {changes}", flush=True)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -101,15 +126,18 @@ def main():
 
     # Predict, then simulate the whole macro
     try:
-        predicted = model(folder, header, netlist, temps, corner_temp, vdd)
+        states = model(folder, header, netlist, temps, corner_temp, vdd)
+        predicted = [volts(group) for group in states]
         simulated = transistors(folder, header, netlist, temps, corner_temp)
         error_mv = largest_difference(predicted[0], simulated[0])
+        line_mv = line_difference(predicted[1], simulated[1])
         ours, theirs = figures(temps, *predicted), figures(temps, *simulated)
     except MeasurementError as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 
     # Compare
+    print_terms(temps, states[0], states[1])
     for temp, model_volts, macro_volts in zip(temps, predicted[0], simulated[0]):
         print(f"model: {temp:4g} C  model {model_volts:.6f} V  transistors {macro_volts:.6f} V  "
               f"{(model_volts - macro_volts) * 1e3:+.3f} mV", flush=True)
@@ -117,6 +145,10 @@ def main():
     for name, unit in (("tc", "ppm"), ("line", "mv_per_v"), ("step", "pct")):
         print(f"model_{name}_{unit} = {ours[name]:.6g}")
         print(f"transistor_{name}_{unit} = {theirs[name]:.6g}")
+    print(f"line_difference_mv_per_v = {line_mv:.6g}")
+    for name in ("ptat", "junction"):
+        drift = states[0][-1][name] - states[0][0][name]
+        print(f"model_{name}_drift_mv = {drift * 1e3:.6g}")
     return 0
 
 

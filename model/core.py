@@ -53,13 +53,16 @@ class Core:
     ratio_error: dict = field(default_factory=lambda: {"M1": 1.0, "M3": 1.0, "M4": 1.0})
     offset: float = 0.0     # V(A) - V(B) that the op-amp leaves
     buffer_offset: float = 0.0
+    start_current: float = 0.0      # drawn from node A by the start-up's sense
+    tap_currents: np.ndarray = None  # from the trim tree into T0, T1, ... of R3
+    buffer_current: float = 0.0     # drawn from the selected tap by the buffer's input
 
 
 def node_a(core, current):
-    """V(A) where Q1 and R2A take the M1 current."""
+    """V(A) where Q1, R2A and the start-up's sense take the M1 current."""
     def balance(volts):
         r2a = core.unit.string(core.strings["R2A"], volts)
-        return core.q1.current(volts, core.temp_c) + volts / r2a - current
+        return core.q1.current(volts, core.temp_c) + volts / r2a + core.start_current - current
 
     return brentq(balance, 0.0, 1.5, xtol=1e-12)
 
@@ -116,11 +119,44 @@ def solve(core, low=2e-8, high=2e-5, points=200):
                 xtol=1e-16, rtol=1e-13)
     found = state(core, i2)
 
-    # Output: M4 into R3, tapped, then the buffer
+    # Output: M4 and the trim tree's currents into R3, tapped, then the buffer
     i4 = i2 * core.halves["M4"] / core.halves["M2"] * core.ratio_error["M4"]
-    top = i4 * core.unit.string(core.strings["R3"], 0.63)
-    for _ in range(3):
-        top = i4 * core.unit.string(core.strings["R3"], top)
-    tap = i4 * core.unit.tap(core.strings["R3"], core.tap_units, top)
-    found.update(i4=i4, vt0=top, vcore=tap, vref=tap + core.buffer_offset)
+    units, below = core.strings["R3"], core.tap_units
+    injected = tap_injection(core)
+    top = 0.63
+    for _ in range(4):
+        top = output_string(core, i4, injected, units, top)
+    string = core.unit.tap(units, below, top)
+    tree = output_string(core, 0.0, injected, below, top)
+
+    # Split VREF into its PTAT part (Q2's current) and its junction part (R2B's current)
+    ptat = found["iq2"] * i4 / i2 * string
+    junction = (i2 - found["iq2"]) * i4 / i2 * string
+    found.update(i4=i4, vt0=top, ptat=ptat, junction=junction, tree=tree,
+                 vcore=ptat + junction + tree, vref=ptat + junction + tree + core.buffer_offset)
     return found
+
+
+def tap_injection(core):
+    """Current into R3 at each tap, counted down from T0: the trim tree's, less the buffer's
+    input at the selected tap."""
+    units = core.strings["R3"]
+    injected = np.zeros(units + 1)
+    if core.tap_currents is not None:
+        currents = np.asarray(core.tap_currents, dtype=float)
+        injected[:currents.size] = currents
+    injected[units - core.tap_units] -= core.buffer_current
+    return injected
+
+
+def output_string(core, i4, injected, below, top):
+    """Voltage of the R3 node below units up from VSS: M4's current through every unit
+    beneath it, and each injected current through the units beneath its own tap.
+
+    V = I4 R(below) + sum over taps k of I_k R(min(below, units below k))
+    """
+    units = core.strings["R3"]
+    volts = i4 * core.unit.tap(units, below, top)
+    for position in np.flatnonzero(injected):
+        volts += injected[position] * core.unit.tap(units, min(below, units - position), top)
+    return volts

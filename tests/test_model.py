@@ -5,7 +5,7 @@ import pytest
 
 from model.bench import largest_difference
 from model.blocks import read_tagged
-from model.build import level_crossing, mirror_ratio, offsets_at
+from model.build import level_crossing, offsets_at
 from model.core import Core, Junction, Unit, solve
 from model.junction import fit_law, law_current, law_voltage, thermal_voltage
 from qbg import MeasurementError
@@ -128,29 +128,19 @@ def test_level_crossing_refuses_none_many_or_garbled(y):
         level_crossing([0, 1, 2, 3], y, 5.0 if y[1] == 1.0 else 1.0, "test")
 
 
-def test_mirror_ratio_is_relative_to_the_design():
-    assert mirror_ratio(3.003e-6, 1e-6, 3) == pytest.approx(1.001)
-    assert mirror_ratio(0.999e-6, 1e-6, 1) == pytest.approx(0.999)
-
-
-@pytest.mark.parametrize("output, reference, nominal", [(1e-6, 3e-6, 3), (3e-6, 1e-6, 1 / 3),
-                                                        (-1e-6, 1e-6, 1), (1e-6, 0.0, 1)])
-def test_mirror_ratio_refuses_an_inverse_or_a_sign(output, reference, nominal):
-    with pytest.raises(MeasurementError):
-        mirror_ratio(output, reference, nominal)
-
-
-def test_offsets_at_reads_gate_and_offset():
+def test_offsets_at_reads_gate_ratios_and_offset():
     pg = np.linspace(0.3, 1.0, 701)
     i2 = 2e-6 * (1.0 - pg)
-    currents = (pg, 3.003 * i2, i2, 2 * i2, 0.998 * i2, 0.5 * i2)
+    errors = (np.full_like(pg, 1e-3), np.zeros_like(pg), -2e-3 * pg / 0.5, np.full_like(pg, 5e-4))
     difference = np.linspace(-4e-3, 4e-3, 801)
     output = 0.6 + 100 * (difference - 2e-4)
-    term = offsets_at({"vdd": 1.2}, {"i2": 1e-6}, (difference, output, output), currents)
+    term = offsets_at({"vdd": 1.2}, {"i2": 1e-6}, (difference, output, output),
+                      (pg, i2, *errors, 0.5 * i2))
     assert term["pg"] == pytest.approx(0.5, abs=1e-9)
     assert term["ratio_error"]["M1"] == pytest.approx(1.001)
     assert term["ratio_error"]["M3"] == pytest.approx(1.0)
     assert term["ratio_error"]["M4"] == pytest.approx(0.998)
+    assert term["ratio_error"]["M6"] == pytest.approx(1.0005)
     assert term["offset"] == pytest.approx(-(2e-4 - 1e-3), abs=1e-12)
     assert term["ib"] == pytest.approx(0.5e-6)
 
@@ -161,6 +151,12 @@ def test_read_tagged_in_order(tmp_path):
     assert read_tagged(path, "buffer", 2) == pytest.approx([-1e-5, 2e-5])
 
 
+def test_read_tagged_rows_of_several_values(tmp_path):
+    path = tmp_path / "buffer.txt"
+    path.write_text("buffer 1 2e-5 3e-10\nbuffer 0 -1e-5 1e-10\n")
+    assert read_tagged(path, "buffer", 2, 2) == pytest.approx(np.array([[-1e-5, 1e-10], [2e-5, 3e-10]]))
+
+
 @pytest.mark.parametrize("text", ["buffer 0 1e-5\n", "buffer 0 1e-5\nbuffer 1 x\n",
                                   "buffer 0 1e-5\nopamp 1 1e-5\n", "buffer 0 1e-5\nbuffer 1 nan\n", ""])
 def test_read_tagged_refuses_short_or_garbled(tmp_path, text):
@@ -168,6 +164,13 @@ def test_read_tagged_refuses_short_or_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasurementError):
         read_tagged(path, "buffer", 2)
+
+
+def test_read_tagged_refuses_a_short_row(tmp_path):
+    path = tmp_path / "buffer.txt"
+    path.write_text("buffer 0 1e-5 1e-10\nbuffer 1 2e-5\n")
+    with pytest.raises(MeasurementError):
+        read_tagged(path, "buffer", 2, 2)
 
 
 def test_read_tagged_refuses_a_missing_file(tmp_path):

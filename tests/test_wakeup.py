@@ -61,6 +61,15 @@ def test_refused(case):
         settle_time(*record(**case))
 
 
+def test_recovered_while_pd_is_high():
+    # VREF falls, then comes back into the band 3 us after sleep, 7 us before PD falls
+    time = np.arange(0, 60e-6, 10e-9)
+    sleeping = time[(time >= SLEEP) & (time < WAKE)]
+    asleep = np.where(sleeping < SLEEP + 3e-6, 0.0, 0.6)
+    with pytest.raises(MeasurementError, match="before PD falls"):
+        settle_time(*record(lambda t: np.full_like(t, 0.6), asleep=asleep))
+
+
 def test_dead_before_sleep():
     time, vref, pd = record(rise)
     with pytest.raises(MeasurementError):
