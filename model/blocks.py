@@ -47,8 +47,14 @@ SCRIPT_HEAD = "set wr_singlescale\nset wr_vecnames\noptran 1 1 1 100n 10u 0\n"
 # Newton iteration with the default pivoting fails at scattered points of the mirror and
 # buffer decks, and the transient fallback then stops short of the operating point (the
 # buffer's hold timer at 0.70 V in place of VDD, slow_cold, -30 C, 1.20 V). A larger
-# pivot ratio and a 10 TOhm shunt on every node (0.1 pA) let every point converge.
+# pivot ratio and a 10 TOhm shunt on every node (0.1 pA) let these points converge.
 ROBUST = "option pivrel=1e-2\noption rshunt=1e13\n"
+
+# With a relative tolerance of 1e-4 Newton iteration cannot settle the cascodes' gate
+# current (tens of pA) at about one mirror point in 25,000. At 1e-3 the mirror currents
+# move by 1e-4 of their value at most, and near the operating points the ratio errors by
+# 5e-6 at most, under 1 uV of VREF.
+MIRROR_HEAD = SCRIPT_HEAD + ROBUST + "option reltol=1e-3\n"
 
 
 def control(lines, head=SCRIPT_HEAD):
@@ -172,7 +178,7 @@ def mirror(folder, header, conditions):
                   "alter @vpg[dc]=$&gate", "op", *errors,
                   f"echo \"$&gate $&i(vb) {row} $&i(vi)\" >> {table}",
                   "destroy all", f"let gate = gate + {PG_STEP}", "end"]
-    run_block(folder, "mirror", [header], "\n".join(cards) + "\n" + control(lines, SCRIPT_HEAD + ROBUST))
+    run_block(folder, "mirror", [header], "\n".join(cards) + "\n" + control(lines, MIRROR_HEAD))
     return [read_columns(folder / f"mirror_{index}.txt", MIRROR_COLUMNS)
             for index in range(len(conditions))]
 
