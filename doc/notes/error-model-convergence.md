@@ -15,6 +15,7 @@ The mirror block fell back in the same way more often, in its dc sweeps of PG: 9
 - Every block deck's log must pass the project's check of the operating point (check_converged_log in qbg/loop.py), or the block run is refused and the model bench exits non-zero without a figure.
 - The mirror block solves each gate voltage as its own operating point, with VDD - PG from 0.42 to 0.72 V in 2.5 mV steps, in place of a dc sweep over 0.2 to 0.9 V. In the model bench the operating points lie between 0.49 and 0.55 V.
 - The mirror, start-up and buffer decks use a pivot ratio of 1e-2 and a 10 TOhm shunt on every node (0.1 pA at 1 V). With these options the failing buffer point converges by gmin stepping, and its offset is +53.7 uV.
+- The mirror deck also uses a relative tolerance of 1e-3. At the project's 1e-4, Newton iteration could not settle the gate current of the cascodes (tens of pA) at about one gate voltage in 25,000 (65 C, 1.32 V, VDD - PG of 0.465 V in the typical grid), and gmin and source stepping failed there too. Against 1e-4, the ratio errors near the operating points move by 5e-6 at most over the three grids, which is under 1 uV of VREF.
 - Every term of the model has a bound and a limit on its bend, the distance of one value from the straight line through its neighbours in temperature (TERM_BOUNDS in model/build.py). A term beyond either is refused with its name, temperature and supply. The -2.64 mV offset fails both.
 
 ## Runs
