@@ -22,11 +22,14 @@ The mirror block fell back in the same way more often, in its dc sweeps of PG: 9
 
 Fallbacks to the transient operating point, counted in the block logs:
 
-| Run | Before | After |
+| Run | Before, commit 8ff687c | After, commit 49badc5 or later |
 |---|---|---|
 | model bench, typical (mirror block) | 9 | 0 |
 | model bench, slow_cold (mirror block) | 15 | 0 |
 | model bench, fast_hot (mirror block) | 10 | 0 |
 | modelgrid, slow_cold (mirror and buffer blocks) | 68 and 1 | 0 |
+| modelgrid, typical and fast_hot | not counted | 0 |
+
+The first grid run with the check, before the mirror's tolerance was relaxed, was refused at typical: `error: model sweep: the mirror block did not converge: an operating point came from ngspice's transient fallback`, with no figure printed for that corner.
 
 With each gate solved on its own over 0.35 to 0.85 V, the mirror block still fell back once at typical and twice at slow_cold with the default pivoting, and once at fast_hot with the options, there at 0.37 V. With the options but a dc sweep it fell back 3 times at typical.

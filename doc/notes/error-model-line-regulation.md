@@ -37,11 +37,11 @@ The model carries both as terms of its own, each from a block run at the corner:
 | Buffer input current I_in | the buffer block, the current of its input source | -I_in R3(n), drawn at the selected tap |
 | Start-up current I_s | qbg_startup with A and PG held at the core's operating point | drawn from node A beside Q1 and R2A |
 
-Model bench on commit f8e58b9 (extracted core), after the fix:
+Model bench on commit c9fab9e (extracted core), after the fix:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Line regulation, model | 1.349 mV/V | 0.912 mV/V | 2.892 mV/V |
+| Line regulation, model | 1.349 mV/V | 0.911 mV/V | 2.892 mV/V |
 | Line regulation, transistors | 1.367 mV/V | 0.917 mV/V | 2.988 mV/V |
 | Difference (project row model_line, at most 0.5 mV/V) | 0.018 mV/V | 0.005 mV/V | 0.095 mV/V |
 | Largest trim step, model | 0.5960 % | 0.5953 % | 0.6003 % |
