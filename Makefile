@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/qbg_core.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all core layout extraction picture layoutcheck typical test unit signoff pending spread300 steps tian area crossings modelsweeps mutations plots clean
+.PHONY: all core layout picture layoutcheck typical test unit signoff pending spread300 steps tian area crossings modelsweeps mutations plots clean
 
 all: core
 
@@ -36,12 +36,6 @@ picture: build/gds/qbg_core.gds
 build/extracted/qbg_core.spice: build/gds/qbg_core.gds
 	signoff extract $(CORE_CONFIG) qbg_core
 
-# Give the extracted junctions the schematic's selft=0, so that the macro's benches
-# simulate one junction model on the schematic and on the drawn core
-extraction: build/extracted/qbg_core_selft0.spice
-
-build/extracted/qbg_core_selft0.spice: build/extracted/qbg_core.spice qbg/selft.py
-	$(PYTHON) -m qbg.selft $< $@
 
 # Count the resistor units of the extracted core, and measure LU.b and the wide-metal spaces
 layoutcheck: build/extracted/qbg_core.spice
@@ -60,7 +54,7 @@ test: unit layoutcheck signoff pending
 unit: core
 	$(PYTHON) -m pytest -q tests
 
-signoff: core layout extraction
+signoff: core layout
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 

@@ -17,7 +17,7 @@
 .param g_xbuf_tail = 0 g_xbuf_c1 = 0 g_xbuf_c2 = 0 g_xbuf_n1 = 0
 .param g_xbuf_d2 = 0 g_xbuf_x3 = 0
 .param g_xstart_x = 0 g_xstart_nr = 0 g_xstart_nrf = 0 g_xstart_nkd = 0 g_xstart_nt = 0
-.param g_xstart_nj = 0 g_xstart_ntf = 0 g_xbuf_foot = 0 g_tm = 0 g_hold = 0 g_rel = 0 g_started = 0
+.param g_xstart_nj = 0 g_xstart_ntf = 0 g_xbuf_foot = 0 g_xbuf_hold = 0 g_xbuf_nd = 0 g_xbuf_rel = 0 g_xbuf_tm = 0
 
 .nodeset v(xdut.pg)={g_pg}
 .nodeset v(xdut.a)={g_a}
@@ -38,10 +38,10 @@
 .nodeset v(xdut.xcore.cf)={g_xcore_cf}
 .nodeset v(xdut.xcore.ct)={g_xcore_ct}
 .nodeset v(xdut.xcore.ci)={g_xcore_ci}
-.nodeset v(xdut.nbias)={g_xopamp_nbias}
+.nodeset v(xdut.xopamp.nbias)={g_xopamp_nbias}
 .nodeset v(xdut.xopamp.nbs)={g_xopamp_nbs}
 .nodeset v(xdut.xopamp.nbx)={g_xopamp_nbx}
-.nodeset v(xdut.kick)={g_xstart_s}
+.nodeset v(xdut.xstart.s)={g_xstart_s}
 .nodeset v(xdut.xstart.npu)={g_xstart_npu}
 .nodeset v(xdut.xbuf.tail)={g_xbuf_tail}
 .nodeset v(xdut.xbuf.c1)={g_xbuf_c1}
@@ -57,17 +57,17 @@
 .nodeset v(xdut.xstart.nj)={g_xstart_nj}
 .nodeset v(xdut.xstart.ntf)={g_xstart_ntf}
 .nodeset v(xdut.xbuf.foot)={g_xbuf_foot}
-.nodeset v(xdut.xpdctl.tm)={g_tm}
-.nodeset v(xdut.hold)={g_hold}
-.nodeset v(xdut.rel)={g_rel}
-.nodeset v(xdut.xstart.started)={g_started}
+.nodeset v(xdut.xbuf.hold)={g_xbuf_hold}
+.nodeset v(xdut.xbuf.nd)={g_xbuf_nd}
+.nodeset v(xdut.xbuf.rel)={g_xbuf_rel}
+.nodeset v(xdut.xbuf.tm)={g_xbuf_tm}
 
 .control
 * power up and settle for 60 us
 save v(xdut.pg) v(xdut.a) v(xdut.b) v(xdut.e) v(xdut.xcore.f) v(xdut.t0) v(xdut.vcore) v(vref)
 save v(xdut.d1) v(xdut.d2) v(xdut.tail) v(xdut.vcp) v(xdut.ib_buf) v(xdut.xcore.vddm) v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.cf) v(xdut.xcore.ct) v(xdut.xcore.ci)
-save v(xdut.nbias) v(xdut.xopamp.nbs) v(xdut.xopamp.nbx) v(xdut.kick) v(xdut.xstart.npu) v(xdut.xbuf.tail) v(xdut.xbuf.c1) v(xdut.xbuf.c2) v(xdut.xbuf.n1) v(xdut.xbuf.d2) v(xdut.xbuf.x3)
-save v(xdut.xstart.x) v(xdut.xstart.nr) v(xdut.xstart.nrf) v(xdut.xstart.nkd) v(xdut.xstart.nt) v(xdut.xstart.nj) v(xdut.xstart.ntf) v(xdut.xbuf.foot) v(xdut.xpdctl.tm) v(xdut.hold) v(xdut.rel) v(xdut.xstart.started)
+save v(xdut.xopamp.nbias) v(xdut.xopamp.nbs) v(xdut.xopamp.nbx) v(xdut.xstart.s) v(xdut.xstart.npu) v(xdut.xbuf.tail) v(xdut.xbuf.c1) v(xdut.xbuf.c2) v(xdut.xbuf.n1) v(xdut.xbuf.d2) v(xdut.xbuf.x3)
+save v(xdut.xstart.x) v(xdut.xstart.nr) v(xdut.xstart.nrf) v(xdut.xstart.nkd) v(xdut.xstart.nt) v(xdut.xstart.nj) v(xdut.xstart.ntf) v(xdut.xbuf.foot) v(xdut.xbuf.hold) v(xdut.xbuf.nd) v(xdut.xbuf.rel) v(xdut.xbuf.tm)
 tran 0.2u 60u 0 0.5u uic
 let last = length(time) - 1
 
@@ -91,10 +91,10 @@ let g_xcore_cb = v(xdut.xcore.cb)[last]
 let g_xcore_cf = v(xdut.xcore.cf)[last]
 let g_xcore_ct = v(xdut.xcore.ct)[last]
 let g_xcore_ci = v(xdut.xcore.ci)[last]
-let g_xopamp_nbias = v(xdut.nbias)[last]
+let g_xopamp_nbias = v(xdut.xopamp.nbias)[last]
 let g_xopamp_nbs = v(xdut.xopamp.nbs)[last]
 let g_xopamp_nbx = v(xdut.xopamp.nbx)[last]
-let g_xstart_s = v(xdut.kick)[last]
+let g_xstart_s = v(xdut.xstart.s)[last]
 let g_xstart_npu = v(xdut.xstart.npu)[last]
 let g_xbuf_tail = v(xdut.xbuf.tail)[last]
 let g_xbuf_c1 = v(xdut.xbuf.c1)[last]
@@ -110,10 +110,10 @@ let g_xstart_nt = v(xdut.xstart.nt)[last]
 let g_xstart_nj = v(xdut.xstart.nj)[last]
 let g_xstart_ntf = v(xdut.xstart.ntf)[last]
 let g_xbuf_foot = v(xdut.xbuf.foot)[last]
-let g_tm = v(xdut.xpdctl.tm)[last]
-let g_hold = v(xdut.hold)[last]
-let g_rel = v(xdut.rel)[last]
-let g_started = v(xdut.xstart.started)[last]
+let g_xbuf_hold = v(xdut.xbuf.hold)[last]
+let g_xbuf_nd = v(xdut.xbuf.nd)[last]
+let g_xbuf_rel = v(xdut.xbuf.rel)[last]
+let g_xbuf_tm = v(xdut.xbuf.tm)[last]
 
 * reload the circuit with the guesses and a steady supply
 alterparam g_pg = $&g_pg
@@ -154,10 +154,10 @@ alterparam g_xstart_nt = $&g_xstart_nt
 alterparam g_xstart_nj = $&g_xstart_nj
 alterparam g_xstart_ntf = $&g_xstart_ntf
 alterparam g_xbuf_foot = $&g_xbuf_foot
-alterparam g_tm = $&g_tm
-alterparam g_hold = $&g_hold
-alterparam g_rel = $&g_rel
-alterparam g_started = $&g_started
+alterparam g_xbuf_hold = $&g_xbuf_hold
+alterparam g_xbuf_nd = $&g_xbuf_nd
+alterparam g_xbuf_rel = $&g_xbuf_rel
+alterparam g_xbuf_tm = $&g_xbuf_tm
 alterparam powerup = 0
 reset
 .endc

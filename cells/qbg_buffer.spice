@@ -1,5 +1,5 @@
 * qbg_buffer: VREF output buffer
-.subckt qbg_buffer VDD VSS INP FB OUT IB PD HOLD REL
+.subckt qbg_buffer VDD VSS INP FB OUT IB PD
 
 * Bias diode, the unit of every NMOS mirror below
 * At 2/2 um the tail stays saturated with 0.17 V across it (INP 0.557 V, slow_cold).
@@ -11,7 +11,8 @@ XMT2 TAIL IB FOOT VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMT3 TAIL IB FOOT VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * Tail footer, minimum L for the lowest NMOS leakage in power-down
-XMFT FOOT REL VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Its gate is the hold timer's ramp, so the tail comes on over about 1 us.
+XMFT FOOT TM VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * Input pair, 75 um2 each for offset, W/L 0.12 keeps gm/Id near 10 so that Cc stays small
 XM1 C1 INP TAIL VSS sg13_lv_nmos w=3u l=25u as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -52,6 +53,21 @@ XRZ NZ OUT VSS rppd w=0.5u l=400u
 XMPU N1 REL VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMPD OUT HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMBOFF IB PD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* Hold timer: the buffer stays off until the core loop has settled
+* A copy of IB charges TM from 0 V, so the count starts only once the core carries current,
+* after power-down and at power-up alike. HOLD falls 6 to 8 us after the core starts.
+XMTN ND IB VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMTD ND ND VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMTC TM ND VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XCT TM VSS cap_cmim w=20u l=20u
+XMTR TM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* Two inverters to HOLD and REL
+XMH1N HOLD TM VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMH1P HOLD TM VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMH2N REL HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMH2P REL HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Input capacitor, 1 pF, against the kick of the pair's gates on the high-impedance tap node
 * when the tail comes on

@@ -1,5 +1,5 @@
 * qbg_opamp: core loop amplifier
-.subckt qbg_opamp VDD VSS D1 D2 TAIL PG VCP NBIAS PD_B
+.subckt qbg_opamp VDD VSS D1 D2 TAIL PG VCP PD_B
 
 * bias, VSG of XMBP over XRB, into the NBIAS diode; not from the core mirror, which would
 * close a positive loop on PG (design note on the op-amp bias and the supply)

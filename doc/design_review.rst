@@ -126,30 +126,30 @@ The circuit, the drawn core and the error model were read again after the core w
    * - CR1
      - serious
      - fast_hot, PD falls: the op-amp's second stage pulls against the kick (D2 near 0.89 V), so PG stands at 0.860 V, against 0.817 V in operation, when the kick lets go. VCORE dips from 0.581 to 0.447 V, and most of the 12.9 us wake-up is the recovery from that dip.
-     - The op-amp does not pull against the kick, and the kick lets go gradually.
+     - The op-amp held neutral (D2 tied to D1) while the kick acts, with the kick landing PG 17 to 20 mV below its final value, cut the PG overshoot after the release at fast_hot from 43 to 29 mV. Letting the kick or the injection go over 0.3 to 3 us made slow_cold worse (design note on the wake-up and the output hold).
      - project rows wakeup_overshoot and powerup_overshoot at every corner (wakeup and powerup benches), row wakeup
-     - open
+     - open: the fix was built and measured, and taken back (wakeup-hold in signoff/pending)
    * - CR2
      - serious
      - fast_hot: the buffer's hold timer is charged by a copy of IB, so it ends earliest where the loop is slowest, 3.8 us after PD falls and at the bottom of the dip. VREF overshoots its final value by 1.9 %, and by 3.7 % in one mismatch sample. After a PD pulse of 200 ns the partly discharged core is overdriven and the buffer is released into it.
-     - A hold that ends when the core has settled and is re-armed by any PD pulse. Overshoot rows at 0.5 % of the final value, and a bench of short PD pulses.
+     - One hold count in qbg_pdctl, started when the start-up lets go and re-armed by any PD pulse, charged by a current that does not grow at fast_hot, cut the PD-pulse overshoots from up to 50 % to 0.4 % or less at typical and slow_cold. Overshoot rows at 0.5 % of the final value and a bench of PD pulses of 50 ns, 1 us and 10 us are in the sign-off.
      - project rows wakeup_overshoot and powerup_overshoot and the rows of the short-pulse bench pdpulse, at every corner
-     - open
+     - open: the fix was built and measured, and taken back (wakeup-hold in signoff/pending)
    * - CR3
      - serious
      - slow_cold, -30 C, 1.20 V: the operating point of the model's buffer block came from the transient fallback, and the model took an offset of -2.64 mV from it. The predicted VREF was 2.6 mV off, and the model's grid record gave a line regulation of 9.56 mV/V.
      - Block runs whose operating point did not converge are refused, and every term is bounded and smooth over temperature.
      - tests of the refusal and of the bounds in tests/test_model.py, model bench at every corner
-     - open
+     - fixed
    * - CR4
      - serious
      - A flipped sign of the buffer offset, an inverted M4 ratio error, a tap one unit low and a halved unit resistance each passed all 370 tests, because the core's tests used no offsets and exact ratios.
      - Known-answer tests with non-zero terms of both signs.
      - known-answer tests in tests/test_model.py, each of the listed mutations failing a test in runs/model_mutations.txt
-     - open
+     - fixed
    * - CR5
      - moderate
      - fast_hot: the model gives 0.75 mV/V of line regulation, against 2.98 mV/V from the transistors (line bench).
      - The missing term is found and modelled.
-     - project row on the model's line regulation
-     - open
+     - project row model_line (model bench, every corner)
+     - fixed

@@ -17,11 +17,11 @@ sys.path.insert(0, str(ROOT / "cells"))
 import make_qbg_core as writer  # noqa: E402
 
 # Instances of the circuit blocks, the only lines here that follow the cells' ports
-OPAMP = "XOP vdd 0 d1 d2 tail pg vcp nbias pd_b qbg_opamp"
-STARTUP = "XSTART vdd 0 a pg vdd vdd 0 pd_b kick qbg_startup"
+OPAMP = "XOP vdd 0 d1 d2 tail pg vcp pd_b qbg_opamp"
+STARTUP = "XSTART vdd 0 a pg 0 pd_b qbg_startup"
 TRIM = ("XTRIM vdd 0 b3 b2 b1 b0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 "
         "vcore qbg_trim")
-BUFFER = "XBUF vdd 0 inp out out ib 0 0 pd_b qbg_buffer"
+BUFFER = "XBUF vdd 0 inp out out ib 0 qbg_buffer"
 
 # Junction sweep: per-instance currents kept for the law, around the core's 4 to 60 nA
 JUNCTION_VOLTS = (0.2, 0.9, 0.002)

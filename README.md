@@ -7,7 +7,7 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
 ```
             VDD
              |
-   PD --> qbg_pdctl --> PD_B, PD_BUF (to every block); HOLD, REL (to qbg_buffer) from KICK
+   PD --> qbg_pdctl --> PD_B, PD_BUF (to every block)
              |
    +---------+-----------------------------------------+
    | qbg_core: cascoded PMOS mirror on PG, VCP          |
@@ -21,7 +21,7 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
    +----------------------------------------------------+
         ^ PG, VCP            | D1 D2 TAIL
         |                    v
-   qbg_startup (senses A, KICK) -> qbg_opamp (two-stage Miller, D2 tied to D1 while KICK) -> PG, VCP
+   qbg_startup (senses A) -> qbg_opamp (two-stage Miller) -> PG, cascode bias VCP
 ```
 
 ## Blocks
@@ -30,10 +30,10 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
 |---|---|---|
 | qbg_core | cells/qbg_core.spice, typed out by cells/make_qbg_core.py; drawn by layout/qbg_core.py | junctions, resistor strings, cascoded PMOS mirror in half units, op-amp input pair, node-A capacitor |
 | qbg_opamp | cells/qbg_opamp.spice | load mirror, tail, second stage, Miller capacitor and nulling resistor, cascode bias VCP, power-down switches |
-| qbg_startup | cells/qbg_startup.spice | junction-current sense (KICK), kick on PG bounded by a replica of the operating point, injection into node A, the op-amp's D2 tied to D1 while the kick acts, power-down precharge |
+| qbg_startup | cells/qbg_startup.spice | junction-current sense, kick on PG bounded by a replica of the operating point, injection into node A, power-down precharge |
 | qbg_trim | cells/qbg_trim.spice | 16:1 transmission-gate tree on the R3 taps |
-| qbg_buffer | cells/qbg_buffer.spice | two-stage unity-gain buffer with output pull-down, held by HOLD and REL |
-| qbg_pdctl | cells/qbg_pdctl.spice | two inverters for PD_B and PD_BUF, and the hold: one count from the start-up's release to HOLD and REL |
+| qbg_buffer | cells/qbg_buffer.spice | two-stage unity-gain buffer with output pull-down, held by a timer until the core has settled |
+| qbg_pdctl | cells/qbg_pdctl.spice | two inverters for PD_B and PD_BUF |
 | quasibandgap | cells/quasibandgap.spice | top level, connects the blocks |
 
 ## Ports
@@ -59,7 +59,7 @@ qbg_core is drawn by layout/qbg_core.py from the kit's PCells, with the sizes an
 | Mirror and pair | layout/mirror.py | 15 half units in a mirrored order with the buffer bias at the centre, the cascodes in a second row in the same order, the header outside, the input pair ABBA with dummies |
 | Node-A capacitor | layout/mirror.py | four cmim units of 50 by 50 um |
 
-The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and every port is labelled on Metal3. signoff/qbg_core.toml checks the drawn core: DRC, LVS, extraction and the row core_vcore, which closes the extracted core's loop with the schematic op-amp, start-up, trim and buffer. `make layoutcheck` counts the rhigh units of every string and tap segment in the extracted netlist against the writer (LVS merges series resistors and accepts 1 %), and measures LU.b and the wide-metal spaces on the GDS. signoff/quasibandgap.toml lists the same layout with its own extraction, Magic's netlist with selft=0 on every npn13G2 as in the schematic (`make extraction`), so every bench of the macro runs on the extracted core. The dummies of the junction array are drawn without their emitter window, so that they are not extracted (design note on the extracted operating point).
+The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and every port is labelled on Metal3. signoff/qbg_core.toml checks the drawn core: DRC, LVS, extraction and the row core_vcore, which closes the extracted core's loop with the schematic op-amp, start-up, trim and buffer. `make layoutcheck` counts the rhigh units of every string and tap segment in the extracted netlist against the writer (LVS merges series resistors and accepts 1 %), and measures LU.b and the wide-metal spaces on the GDS. signoff/quasibandgap.toml lists the same layout, so every bench of the macro runs on the extracted core. The dummies of the junction array are drawn without their emitter window, so that they are not extracted (design note on the extracted operating point).
 
 ## Results
 

@@ -33,19 +33,13 @@ Add `pivtol=1e-16` to the [spice] options of both configurations. It is below th
 
 The selft of the schematic junctions stays 0. Setting the kit's default there would not make the two netlists agree at the dummies, which only the layout has, and would put the NaN into every Newton iteration of the schematic at fast_hot.
 
-The extracted junctions kept the kit's self-heating at first, because signoff simulated the extracted netlist as Magic writes it. The macro's configuration now simulates an extraction of its own instead (below).
+The extracted junctions keep the kit's self-heating, because signoff simulates the extracted netlist as Magic writes it.
 
 The dummies are therefore drawn without their emitter window. Each dummy is a copy of the Nx=1 npn13G2 with every other layer (active, implants, the nSD block, the collector and base contacts and their metal), so its neighbours see the same surroundings, but Magic finds an npn13G2 only where an emitter window lies, and the extracted netlist holds the 160 junctions of Q1, Q2 and Q3 alone. Without the emitter the contact bars fall outside the kit's npn13G2 region, where the ordinary rule asks 0.05 um of Metal1 around a contact bar (CntB.h1); the dummy's Metal1 is widened to that. DRC is clean and LVS matches (qbg_core configuration). With it, Newton converges at typical and slow_cold on the extracted core. At fast_hot every junction still goes to NaN from about 60 C, and the operating point there comes from the transient fallback, as it does on the schematic.
 
 ### Guesses for the wake-up nets
 
 The power-up guesses cover 30 nets. The start-up and buffer cells now under revision add 12 internal nets (SB, X, NR, NRF, NKD, NT and NJ in the start-up, FOOT, HOLD, ND, REL and TM in the buffer) that have none. With these cells, Newton no longer converges at slow_cold (101 iterations), and the transient fallback stops with a timestep too small. With guesses for the 12 nets, taken from the same power-up, Newton converges in 59 iterations. The guesses in benches/powerup.spice must follow the nets of those cells once they are settled.
-
-## The macro's own extraction, with selft=0
-
-With the op-amp held neutral while the start-up kicks (design note on the wake-up and the output hold), the power-up transients of the supply, powerdown, line and psrr benches stopped with a time step too small, 3 to 10 us after the supply ramp, at one junction of Q3 or Q2, while every node moved smoothly (typical, slow_cold and fast_hot, a different bench at each). The log carried "The temperature limiting function received NaN" each time. The same decks on the same cells ran to the end, at every one of those corners, with selft=0 added to the 160 extracted junctions, and so did they on the previous start-up. Without KLU they failed the same way.
-
-`make extraction` therefore writes build/extracted/qbg_core_selft0.spice, Magic's netlist from `signoff extract` with selft=0 on every npn13G2 (qbg.selft), and signoff/quasibandgap.toml names it as the core's extracted netlist. It holds all of Magic's capacitance, and signoff matches it against the schematic before it is simulated. The schematic and the macro's benches now simulate one junction model. The qbg_core configuration still signs off Magic's netlist as written. Self-heating is left out: each junction is diode-connected and carries under 0.1 uA at a VBE of at most 0.7 V, under 0.07 uW, and the kit's thermal resistance of at most 11.3 K/mW (Nx=1) warms it by under 1 mK.
 
 ## Runs that fall back
 

@@ -1,40 +1,42 @@
 # Wake-up: kick wind-up and the output hold
 
-## What failed
+## What fails
 
-At fast_hot the op-amp's second stage pulled against the start-up kick. While the kick held PG down, node B ran ahead of node A, the pair steered the tail to D2, D2 fell to about 0.89 V and all twelve M6 devices drove PG up. When the kick let go, PG rose 43 mV above its final value, the core current fell by about 30 % and VCORE dipped from 0.581 to 0.447 V. The buffer's hold was a timer charged by a copy of IB, which is largest at fast_hot, so it released the buffer 3.8 us after PD fell, at the bottom of that dip, and VREF overshot by 1.9 %. The timer was reset by PD alone, so after a PD pulse of 50 ns the core was kicked while it still ran and the buffer followed it: VREF rose 50 % above its final value at typical and 45 % at fast_hot (pdpulse bench).
+At fast_hot the op-amp's second stage pulls against the start-up kick. While the kick holds PG down, node B runs ahead of node A, the pair steers the tail to D2, D2 falls to about 0.89 V and all twelve M6 devices drive PG up. When the kick lets go, PG rises 43 mV above its final value, the core current falls by about 30 % and VCORE dips from 0.581 to 0.447 V. The buffer's hold is a timer charged by a copy of IB, which is largest at fast_hot, so it releases the buffer 3.8 us after PD falls, at the bottom of that dip, and VREF passes its final value by 2.0 %. The timer and the start-up are re-armed by PD alone, so after a PD pulse of 50 ns the core is kicked while it still runs and the buffer follows it: VREF rises 50 % above its final value at typical and 45 % at fast_hot.
 
-## What changed
+The sign-off now carries these as rows: wakeup_overshoot and powerup_overshoot (highest VREF after PD falls and on the 20 us supply ramp, at most 0.5 % above the run's final value) and the pdpulse bench (PD pulses of 50 ns, 1 us and 10 us while the macro runs, back within 0.5 % in 20 us and never 0.5 % above). The settling row is met at every corner and pulse (17.5 us at most, slow_cold, 50 ns); the overshoot rows are open in signoff/pending with their figures.
 
-The op-amp is held neutral while the kick acts. A PMOS (XMEQ, 2/0.5 um) ties D2 to D1 until the sense node KICK falls, so M6 carries the load mirror's copy of half the tail and neither fights nor helps the kick. It is switched by STARTED, KICK inverted through a weak inverter with 0.1 pF on its output.
+## The repair that was built
 
-The kick's replica resistor is 185 um instead of 131 um. With the op-amp neutral, the kick pair alone decides where PG lands, and at 131 um it landed 27 to 57 mV below the final PG. At 185 um it lands 17 to 20 mV below at every corner, and after the release PG passes its final value by 6 mV at typical, 4 mV at slow_cold and 29 mV at fast_hot (43 mV before).
+These changes were built and run (wakeup, powerup and pdpulse decks at every corner, schematic blocks around the extracted core), and are kept in the history as the commit that brought them back:
+- The op-amp held neutral while the kick acts: a PMOS (2/0.5 um) ties D2 to D1 until the sense node falls, so M6 carries the load mirror's copy of half the tail and neither fights nor helps the kick.
+- The kick's replica resistor at 185 um instead of 131 um, so that the kick lands PG 17 to 20 mV below its final value at every corner instead of 27 to 57 mV.
+- One hold count in qbg_pdctl: TM held at VSS while the sense node is high (in power-down and while the start-up kicks), charged by a long PMOS (0.15/100 um) with VDD across its gate, and ended one PMOS threshold below VDD. The charge current and that swing both grow with VDD and fall with the threshold, so the count is 6.3, 6.0 and 6.9 us at typical, slow_cold and fast_hot, longest where the IB copy gave its shortest.
 
-The hold is one count in qbg_pdctl, with one end, HOLD and REL, for every block that waits for a settled core:
-- TM is held at VSS while KICK is high, which it is in power-down and while the start-up kicks, so the count starts when the start-up lets go, re-arms on every PD pulse (KICK is precharged high within 20 ns) and waits for the start-up on a supply ramp.
-- A long PMOS (0.15/100 um) with VDD across its gate charges TM, and the count ends when TM is one PMOS threshold below VDD. The charge current and that swing both grow with VDD and fall with the PMOS threshold, so the count is 6.3 us at typical, 6.0 us at slow_cold and 6.9 us at fast_hot, where the IB copy had given its shortest count.
+| Figure, % above the final value | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| after PD falls, now / with the repair | 0.19 / 0.09 | 0.33 / 0.00 | 2.00 / 1.87 |
+| on the 20 us supply ramp | 0.29 / 0.00 | 0.00 / 1.49 | 2.61 / 2.65 |
+| after a 50 ns PD pulse | 50.2 / 0.00 | 23.1 / 0.37 | 44.8 / 7.50 |
+| after a 1 us PD pulse | 1.80 / 0.00 | 4.34 / 0.00 | 0.60 / 0.62 |
+| after a 10 us PD pulse | 0.13 / 0.00 | 2.28 / 0.00 | 1.90 / 1.31 |
 
-With the new start-up, the power-up transients of the extracted core stopped with a time step too small where its self-heating junctions turned NaN, so the macro's benches now simulate an extraction with the schematic's selft=0 (design note on the extracted operating point).
+The wake-up took 11.5, 14.4 and 12.3 us (9.6, 12.9 and 12.9 us now).
 
-## Results
+## Why it is not in the circuit
 
-FIGURES
+With the repair, the power-up transients of the extracted core stopped with a time step too small 3 to 10 us after the supply ramp, at a junction of Q2 or Q3, while every node moved smoothly: in 3 to 7 of the dc bench's 30 mismatch samples (whose operating point then came from a transient fallback that ran for minutes), in the dc bench at slow_cold (18 minutes, no figure), and in the psrr, line, supply and powerdown benches at one corner or another. The log showed "The temperature limiting function received NaN" with the kit's selft on the extracted junctions. An extraction with the schematic's selft=0 on every junction ran those cases through, but the dc samples and psrr still stopped, with or without the neutral op-amp, without KLU, and with other step limits, each change moving the failure to another sample. The circuit before the repair runs every bench of the sign-off.
 
-The fast_hot wake-up still overshoots, for a reason that the hold does not reach. After the release the fast_hot core undershoots its current, recovers in about 7 us, and VCORE passes its final value by 1.4 % before it settles, 12.2 us after PD falls. A count long enough to wait for that at fast_hot (11 us from the release) is 10 us at slow_cold too, and the slow_cold wake-up then took 18.5 us. On the 20 us supply ramp the start-up releases while the supply still rises, and the count ends before the core has settled at slow_cold and fast_hot.
+## What does not help the overshoot
 
-## Attempts that did not help
-
-Each was run with the wakeup deck at all three corners, schematic blocks around the extracted core.
+Each was run with the wakeup deck at every corner, on top of the repair.
 
 1. A follower kick, the kick pair with a PMOS mirror so that it drives PG both ways onto the replica. PG landed on the replica within 1 us, but the replica sits 22 mV above the final PG at slow_cold, where the core then stayed at low current and the sense did not trip within 20 us.
 2. Letting the kick fade over 0.3 to 3 us (an RC on the replica's enable). The op-amp stayed tied longer while the kick pulled PG further down, and VCORE overshot by 10 to 45 %.
 3. Letting the injection into node A fade over 0.5 or 1.7 us. The fast_hot PG overshoot fell from 29 to 23 and 14 mV, but at slow_cold VCORE overshot by 11 and 15 % and the sense tripped late.
 4. Sensing node B instead of node A. The release came later, the fast_hot overshoot stayed, and the sense loaded B (VREF +2.5 mV).
 5. Injecting into node B as well as node A, in proportion, so that the end of the injection is common mode to the pair. The fast_hot PG overshoot grew to 38 mV.
-6. Releasing the buffer differently: its tail running through the hold, its tail on the count's ramp or on a 4 us ramp, half its tail running through the hold, its second stage let go over 3 us, a soft-start header above M6, or a 3 pF input capacitor. The pair's gates kicked the tap node by 2 to 12 % at the release, or the buffer overshot by 2 to 8 % on its own, and the 3 pF capacitor slowed the slow_cold wake-up to 23.5 us.
+6. A hold count long enough to wait for the fast_hot core (11 us from the release). It is 10 us at slow_cold too, and the slow_cold wake-up took 18.5 us.
+7. Releasing the buffer differently: its tail running through the hold, its tail on the count's ramp or on a 4 us ramp, half its tail running through the hold, its second stage let go over 3 us, a soft-start header above M6, or a 3 pF input capacitor. The pair's gates kicked the tap node by 2 to 12 % at the release, or the buffer overshot by 2 to 8 % on its own, and the 3 pF capacitor slowed the slow_cold wake-up to 23.5 us.
 
-What is left is the fast_hot core's own recovery after the release (loop crossover 79 kHz there) and the buffer's kick on the tap node when its tail comes on. The rows that these miss stay open in signoff/pending with their figures.
-
-## The planted weak kick
-
-The planted fault startup_weak_kick draws the node-A injection at 3/5 um. With the op-amp held neutral, the core still wakes in 12.8 us at typical and 16.7 us at slow_cold (wakeup deck, extracted core), so the wakeup row no longer catches it, and it stands in signoff/pending as a miss. The hold has a planted fault of its own, hold_count_long, a count capacitor of about three times its area.
+What is left at fast_hot is the core's own recovery after the kick (loop crossover 79 kHz there, VCORE 1.4 % above its final value about 10 us after PD falls) and the buffer's kick on the tap node when its tail comes on.
