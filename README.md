@@ -63,31 +63,38 @@ The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and e
 
 ## Results
 
-The figures below are from one clean-clone run of `make test` on commit 7a6567c (signoff/quasibandgap.toml, table.md and values.csv under build/signoff/quasibandgap/spec/). Every bench of the macro simulates the extracted core, with the other blocks as schematics; the bench is named in each row and the limits are the specification's. doc/datasheet.md gives the same figures as a user guide, with plots, the error model and the area.
+The figures below are from one clean-clone run of `.ci/run` (`make test`) on commit db1a5cc (signoff/quasibandgap.toml, table.md and values.csv under build/signoff/quasibandgap/spec/). Every bench of the macro simulates the extracted core, with the other blocks as schematics; the bench is named in each row and the limits are the specification's. doc/datasheet.md gives the same figures as a user guide, with plots, the error model and the area.
 
 | Figure | Bench | Netlist | typical | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| VREF at code 1000 | dc | extracted core | 0.5998 V | 0.6001 V | 0.6021 V | 0.5964 to 0.6036 V typical, 0.582 to 0.618 V | met |
-| VREF spread, mean +/- 3 sigma, 30 samples | dc | extracted core | 0.5867 to 0.6135 V | | | 0.582 to 0.618 V | met |
-| Box TC, -40 to 85 C, centred code (8 at every corner) | tc | extracted core | 17.9 ppm/C | 23.4 ppm/C | 25.0 ppm/C | 50 ppm/C (stretch 30) | met, stretch met |
-| Line regulation, 1.08 to 1.32 V | line | extracted core | 1.37 mV/V | 0.92 mV/V | 2.98 mV/V | 5 mV/V | met |
-| PSRR at 1 kHz, buffer loaded | psrr | extracted core | 47.2 dB | 45.9 dB | 45.0 dB | 40 dB | met |
+| VREF at code 1000 | dc | extracted core | 0.5997 V | 0.6000 V | 0.6017 V | 0.5964 to 0.6036 V typical, 0.582 to 0.618 V | met |
+| VREF spread, mean +/- 3 sigma, 30 samples | dc | extracted core | 0.5866 to 0.6134 V | | | 0.582 to 0.618 V | met |
+| Box TC, -40 to 85 C, centred code (8 at every corner) | tc | extracted core | 17.4 ppm/C | 23.0 ppm/C | 22.9 ppm/C | 50 ppm/C (stretch 30) | met, stretch met |
+| Line regulation, 1.08 to 1.32 V | line | extracted core | 1.18 mV/V | 0.95 mV/V | 1.96 mV/V | 5 mV/V | met |
+| PSRR at 1 kHz, buffer loaded | psrr | extracted core | 47.7 dB | 46.1 dB | 47.6 dB | 40 dB | met |
 | Supply current, load included | supply | extracted core | 16.9 uA | | | 24 uA | met |
-| Power-down current | powerdown | extracted core | | | 92.5 nA | 100 nA | met |
-| Wake-up to 0.5 % | wakeup | extracted core | 9.6 us | 12.7 us | 12.9 us | 20 us | met |
-| Wake-up, 30 mismatch samples, worst (project row wakeup_mismatch) | wakeup | extracted core | 9.8 us | 13.5 us | | 20 us | met |
-| Highest VREF after PD falls (project row wakeup_peak) | wakeup | extracted core | 0.601 V | 0.603 V | 0.613 V | 0.63 V | met |
+| Power-down current | powerdown | extracted core | | | 55.3 nA | 100 nA | met |
+| Wake-up to 0.5 % | wakeup | extracted core | 9.6 us | 12.9 us | 12.9 us | 20 us | met |
+| Wake-up, 30 mismatch samples, worst (project row wakeup_mismatch) | wakeup | extracted core | 9.8 us | 13.6 us | | 20 us | met |
+| Highest VREF after PD falls (project row wakeup_peak) | wakeup | extracted core | 0.601 V | 0.602 V | 0.614 V | 0.63 V | met |
+| Highest VREF after PD falls above its final value (project row wakeup_overshoot) | wakeup | extracted core | 0.19 % | 0.33 % | 2.00 % | 0.5 % | missed at fast_hot, pending |
 | Highest VREF on a 20 us supply ramp (project row powerup_peak) | powerup | extracted core | 0.601 V | 0.600 V | 0.617 V | 0.63 V | met |
-| Largest trim step | trim | extracted core | 0.596 % | 0.595 % | 0.600 % | 0.6 % | met |
+| The same above its final value (project row powerup_overshoot) | powerup | extracted core | 0.29 % | 0.00 % | 2.61 % | 0.5 % | missed at fast_hot, pending |
+| Back within 0.5 % after a PD pulse of 50 ns, 1 us or 10 us, worst (project row pdpulse_settle) | pdpulse | extracted core | 10.2 us | 17.5 us | 13.5 us | 20 us | met |
+| Highest VREF after such a pulse above its final value, worst (project row pdpulse_overshoot) | pdpulse | extracted core | 50.2 % | 23.1 % | 44.8 % | 0.5 % | missed, pending |
+| Largest trim step | trim | extracted core | 0.596 % | 0.595 % | 0.597 % | 0.6 % | met |
 | Trim coverage | trim | extracted core | 4.66 % | 4.66 % | 4.65 % | 4.5 % | met |
 | Trim coverage of a die that reads low (project row trim_cover_low) | trim | extracted core | 4.83 % | 4.83 % | 4.82 % | 4.5 % | met |
-| VREF after a 10 ms supply ramp | startup | extracted core | 0.5998 V | 0.6001 V | 0.6021 V | 0.573 to 0.627 V | met |
-| Core loop phase margin, transient Tian injection | loop | extracted core | 60.1 deg | 58.0 deg | 57.6 deg | 45 deg | met |
-| Buffer phase margin, 10 pF and 200 kOhm, transient Tian injection | buffer | extracted core | 72.5 deg | 74.4 deg | 71.0 deg | 45 deg | met |
+| VREF after a 10 ms supply ramp | startup | extracted core | 0.5997 V | 0.6000 V | 0.6017 V | 0.573 to 0.627 V | met |
+| Core loop phase margin, transient Tian injection | loop | extracted core | 59.9 deg | 57.9 deg | 57.4 deg | 45 deg | met |
+| Buffer phase margin, 10 pF and 200 kOhm, transient Tian injection | buffer | extracted core | 72.5 deg | 74.5 deg | 71.0 deg | 45 deg | met |
 | Output noise, 0.1 to 10 Hz, estimate from .noise | noise | extracted core | 37.1 uVrms | | | 20 uVrms (stretch) | stretch missed |
-| Model against transistors over temperature | model | model vs extracted core | 0.50 mV | 0.69 mV | 0.10 mV | 1 mV | met |
-| Core output at code 1000 (qbg_core row core_vcore) | core | extracted core | 0.5998 V | 0.6000 V | 0.6022 V | 0.582 to 0.618 V | met |
+| Model against transistors over temperature | model | model vs extracted core | 0.09 mV | 0.16 mV | 0.04 mV | 1 mV | met |
+| Model's line regulation against the transistors' (project row model_line) | model | model vs extracted core | 0.02 mV/V | 0.01 mV/V | 0.12 mV/V | 0.5 mV/V | met |
+| Core output at code 1000 (qbg_core row core_vcore) | core | extracted core | 0.5997 V | 0.6000 V | 0.6018 V | 0.582 to 0.618 V | met |
 | Core area (signoff figure qbg_core.area_um2) | | layout | 168,565 um2 | | | | |
+
+The last CI run ended SIGNOFF PASS for qbg_core and SIGNOFF OPEN for quasibandgap, whose failing items are all in signoff/pending: the three overshoot rows above and the rows of the second output and the fuse trim, which are not built yet. Its four planted faults were caught.
 
 Both loop margins are measured in a transient: after power-up a small sine is injected at the loop cut, by voltage and by current (Tian's method), at a few frequencies around the crossover, because at fast_hot no operating point converges by Newton iteration. On the extracted core the method agrees with the AC analysis within 0.12 deg at typical and slow_cold (`make tian`, runs/tian.txt, commit 19781c6). At fast_hot the AC analysis is refused, because its operating point comes from ngspice's transient fallback (row quasibandgap-selft in signoff/pending). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (runs/crossings.txt, extracted core, commit 7a6567c); every row is met there except the TC with slow transistors and fast passives, 66.5 ppm/C. Every open item and its reason is in signoff/pending.
 

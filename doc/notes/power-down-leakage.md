@@ -86,7 +86,7 @@ The largest paths left are in the start-up and the buffer. The savings below com
 | qbg_buffer | XMH1N | 0.3/1 um to 0.3/0.13 um | 5.1 nA |
 | qbg_buffer | XMTN | a 0.5/0.13 um footer on PD_B under it | 3.3 nA |
 
-With all three the powerdown bench reads 46.9 nA at fast_hot (extracted core). Wake-up then takes 9.44, 12.63 and 12.91 us at typical, slow_cold and fast_hot, with peaks of 0.601, 0.603 and 0.614 V, and the highest VREF on the 20 us supply ramp is 0.601, 0.600 and 0.617 V.
+Of these, the gate of XMXW is moved to PD in the circuit; the two buffer devices belong to the hold timer, whose redesign (design note on the wake-up and the output hold) is not in the circuit. With XMXW moved, the powerdown bench reads 55.3 nA at fast_hot (extracted core). With all three it reads 46.9 nA. Wake-up then takes 9.44, 12.63 and 12.91 us at typical, slow_cold and fast_hot, with peaks of 0.601, 0.603 and 0.614 V, and the highest VREF on the 20 us supply ramp is 0.601, 0.600 and 0.617 V.
 
 The gate of XMJS, the start-up's injection switch, is the largest single path (9.1 nA). It cannot simply be made smaller, because the injection then weakens and the wake-up at slow_cold slows from 12.9 us to 18.6 us at 0.5/1 um (6.4 nA less) and to 16.1 us at 1/0.5 um (6.6 nA less).
 
