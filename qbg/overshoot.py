@@ -3,23 +3,10 @@
 import numpy as np
 
 from qbg import MeasurementError
-from qbg.wakeup import BAND, DWELL, WINDOW, crossings, records, window_mean
+from qbg.wakeup import BAND, DWELL, WINDOW, crossings, final_value, records, window_mean
 
 # The value before the pulse ends this long before its edge, clear of the edge itself
 GUARD = 0.1e-6
-
-
-def final_value(time, vref):
-    """Mean VREF over the last WINDOW of the record, which must end settled."""
-    if time[-1] - time[0] < 2 * DWELL:
-        raise MeasurementError("record too short")
-    final = window_mean(time, vref, time[-1] - WINDOW, time[-1])
-    if not 0.5 < final < 0.7:
-        raise MeasurementError(f"VREF at the end of the record is {final:.4f} V")
-    tail = time >= time[-1] - DWELL
-    if np.ptp(vref[tail]) > BAND * final:
-        raise MeasurementError("VREF has not settled by the end of the record")
-    return final
 
 
 def overshoot_pct(time, vref, start):

@@ -15,8 +15,9 @@ from qbg.wrdata import read_columns
 
 def wakeup(path):
     time, vref, pd = read_columns(path, ("time", "v(vref)", "v(pd)"))
+    settle = settle_time(time, vref, pd)
     wake = crossings(time, pd, 0.5 * pd.max())[-1][0]
-    return {"t_settle_us": settle_time(time, vref, pd) * 1e6,
+    return {"t_settle_us": settle * 1e6,
             "vref_peak_v": vref_peak_after_wake(time, vref, pd),
             "overshoot_pct": overshoot_pct(time, vref, wake)}
 

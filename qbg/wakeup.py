@@ -101,20 +101,23 @@ def vref_peak_after_wake(time, vref, pd):
     return max(start, vref[after].max())
 
 
+def final_value(time, vref):
+    """Mean VREF over the last DWELL of the record, which must end settled."""
+    if time[-1] - time[0] < 2 * DWELL:
+        raise MeasurementError("record too short")
+    final = window_mean(time, vref, time[-1] - DWELL, time[-1])
+    if not 0.5 < final < 0.7:
+        raise MeasurementError(f"VREF at the end of the record is {final:.4f} V")
+    tail = time >= time[-1] - DWELL
+    if np.ptp(vref[tail]) > BAND * final:
+        raise MeasurementError("VREF has not settled by the end of the record")
+    return final
+
+
 def vref_peak_power_up(time, vref, pd):
     """Highest VREF of a power-up with PD held low, once VREF has settled."""
     time, vref, pd = records(time, vref, pd)
     if np.any(pd > 0.3):
         raise MeasurementError(f"PD reaches {pd.max():.3f} V, it must stay low")
-
-    # Check that the record ends settled
-    if time[-1] - time[0] < 2 * DWELL:
-        raise MeasurementError("record too short")
-    tail = time >= time[-1] - DWELL
-    final = window_mean(time, vref, time[-1] - DWELL, time[-1])
-    if not 0.5 < final < 0.7:
-        raise MeasurementError(f"VREF at the end of the record is {final:.4f} V")
-    if np.ptp(vref[tail]) > BAND * final:
-        raise MeasurementError("VREF has not settled by the end of the record")
-
+    final_value(time, vref)
     return vref.max()
