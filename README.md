@@ -94,7 +94,7 @@ The figures below are from one clean-clone run of `.ci/run` (`make test`) on com
 | Core output at code 1000 (qbg_core row core_vcore) | core | extracted core | 0.5997 V | 0.6000 V | 0.6018 V | 0.582 to 0.618 V | met |
 | Core area (signoff figure qbg_core.area_um2) | | layout | 168,565 um2 | | | | |
 
-The last CI run ended SIGNOFF PASS for qbg_core and SIGNOFF OPEN for quasibandgap, whose failing items are all in signoff/pending: the three overshoot rows above and the rows of the second output and the fuse trim, which are not built yet. Its four planted faults were caught.
+That run, and a second clean-clone run on commit ff3b1a6 with the same figures, ended SIGNOFF PASS for qbg_core and SIGNOFF OPEN for quasibandgap, whose failing items are all in signoff/pending: the three overshoot rows above and the rows of the second output and the fuse trim, which are not built yet. Its four planted faults were caught.
 
 Both loop margins are measured in a transient: after power-up a small sine is injected at the loop cut, by voltage and by current (Tian's method), at a few frequencies around the crossover, because at fast_hot no operating point converges by Newton iteration. On the extracted core the method agrees with the AC analysis within 0.12 deg at typical and slow_cold (`make tian`, runs/tian.txt, commit 19781c6). At fast_hot the AC analysis is refused, because its operating point comes from ngspice's transient fallback (row quasibandgap-selft in signoff/pending). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (runs/crossings.txt, extracted core, commit 7a6567c); every row is met there except the TC with slow transistors and fast passives, 66.5 ppm/C. Every open item and its reason is in signoff/pending.
 

@@ -8,7 +8,7 @@ The sign-off now carries these as rows: wakeup_overshoot and powerup_overshoot (
 
 ## The repair that was built
 
-These changes were built and run (wakeup, powerup and pdpulse decks at every corner, schematic blocks around the extracted core), and are kept in the history as the commit that brought them back:
+These changes were built and run (wakeup, powerup and pdpulse decks at every corner, schematic blocks around the extracted core), and are kept in the history (commit 614e704, which brought them back after a first attempt):
 - The op-amp held neutral while the kick acts: a PMOS (2/0.5 um) ties D2 to D1 until the sense node falls, so M6 carries the load mirror's copy of half the tail and neither fights nor helps the kick.
 - The kick's replica resistor at 185 um instead of 131 um, so that the kick lands PG 17 to 20 mV below its final value at every corner instead of 27 to 57 mV.
 - One hold count in qbg_pdctl: TM held at VSS while the sense node is high (in power-down and while the start-up kicks), charged by a long PMOS (0.15/100 um) with VDD across its gate, and ended one PMOS threshold below VDD. The charge current and that swing both grow with VDD and fall with the threshold, so the count is 6.3, 6.0 and 6.9 us at typical, slow_cold and fast_hot, longest where the IB copy gave its shortest.
