@@ -36,7 +36,6 @@ picture: build/gds/qbg_core.gds
 build/extracted/qbg_core.spice: build/gds/qbg_core.gds
 	signoff extract $(CORE_CONFIG) qbg_core
 
-
 # Count the resistor units of the extracted core, and measure LU.b and the wide-metal spaces
 layoutcheck: build/extracted/qbg_core.spice
 	$(PYTHON) -m qbg.unitcount build/extracted/qbg_core.spice

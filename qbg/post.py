@@ -9,14 +9,14 @@ from qbg.loop import (check_converged_log, margin_from_tones, phase_margin, read
                       read_tone_plan, tone_loop_gain)
 from qbg.step import step_figures
 from qbg.trim import cover_sides
-from qbg.wakeup import crossings, settle_time, vref_peak_after_wake, vref_peak_power_up
+from qbg.wakeup import pd_pulse, settle_time, vref_peak_after_wake, vref_peak_power_up
 from qbg.wrdata import read_columns
 
 
 def wakeup(path):
     time, vref, pd = read_columns(path, ("time", "v(vref)", "v(pd)"))
     settle = settle_time(time, vref, pd)
-    wake = crossings(time, pd, 0.5 * pd.max())[-1][0]
+    wake = pd_pulse(time, pd)[1]
     return {"t_settle_us": settle * 1e6,
             "vref_peak_v": vref_peak_after_wake(time, vref, pd),
             "overshoot_pct": overshoot_pct(time, vref, wake)}

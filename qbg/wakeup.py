@@ -40,18 +40,45 @@ def records(time, vref, pd):
     return time, vref, pd
 
 
-def settle_time(time, vref, pd):
-    """Time from the falling PD edge until VREF enters, and then stays
-    within, 0.5 % of its value before sleep."""
-    time, vref, pd = records(time, vref, pd)
-
-    # Find the sleep and wake edges
+def pd_pulse(time, pd):
+    """Rising and falling edge of the one PD pulse in the record."""
     edges = crossings(time, pd, 0.5 * pd.max())
     if [direction for _, direction in edges] != [1, -1]:
         found = ", ".join(f"{'rise' if direction > 0 else 'fall'} at {when * 1e6:.3f} us"
                           for when, direction in edges)
         raise MeasurementError(f"PD must rise once and then fall once, found: {found or 'no edge'}")
-    (sleep, _), (wake, _) = edges
+    return edges[0][0], edges[1][0]
+
+
+def band_entry(time, vref, reference, after):
+    """Time after which VREF stays within 0.5 % of reference, searched from the time
+    given; None if VREF never leaves that band."""
+    tolerance = BAND * reference
+    outside = np.flatnonzero((time > after) & (np.abs(vref - reference) > tolerance))
+    if outside.size == 0:
+        return None
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasurementError("VREF is outside the band at the end of the record")
+    edge = reference + np.copysign(tolerance, vref[last] - reference)
+    fraction = (edge - vref[last]) / (vref[last + 1] - vref[last])
+    entry = time[last] + fraction * (time[last + 1] - time[last])
+    if time[-1] - entry < DWELL:
+        raise MeasurementError(
+            f"VREF has been in the band for only {(time[-1] - entry) * 1e6:.2f} us")
+    return entry
+
+
+def peak_from(time, vref, start):
+    """Highest VREF from start to the end of the record, the value at start included."""
+    return max(np.interp(start, time, vref), vref[time >= start].max())
+
+
+def settle_time(time, vref, pd):
+    """Time from the falling PD edge until VREF enters, and then stays
+    within, 0.5 % of its value before sleep."""
+    time, vref, pd = records(time, vref, pd)
+    sleep, wake = pd_pulse(time, pd)
 
     # Take the value before sleep
     if sleep - WINDOW < time[0]:
@@ -66,39 +93,19 @@ def settle_time(time, vref, pd):
         raise MeasurementError("VREF never falls below 0.1 V while PD is high")
 
     # Find the last entry into the band
-    tolerance = BAND * final
-    outside = np.flatnonzero((time > sleep) & (np.abs(vref - final) > tolerance))
-    last = outside[-1]
-    if last == len(time) - 1:
-        raise MeasurementError("VREF is outside the band at the end of the record")
-    edge = final + np.copysign(tolerance, vref[last] - final)
-    fraction = (edge - vref[last]) / (vref[last + 1] - vref[last])
-    entry = time[last] + fraction * (time[last + 1] - time[last])
+    entry = band_entry(time, vref, final, sleep)
     if entry < wake:
         raise MeasurementError("VREF is back in the band before PD falls")
-    if time[-1] - entry < DWELL:
-        raise MeasurementError(
-            f"VREF has been in the band for only {(time[-1] - entry) * 1e6:.2f} us")
-
     return entry - wake
 
 
 def vref_peak_after_wake(time, vref, pd):
     """Highest VREF from the falling PD edge to the end of the record."""
     time, vref, pd = records(time, vref, pd)
-
-    # Find the wake edge
-    edges = crossings(time, pd, 0.5 * pd.max())
-    if [direction for _, direction in edges] != [1, -1]:
-        raise MeasurementError("PD must rise once and then fall once")
-    wake = edges[1][0]
+    wake = pd_pulse(time, pd)[1]
     if time[-1] - wake < DWELL:
         raise MeasurementError(f"less than {DWELL * 1e6:g} us of record after PD falls")
-
-    # Take the peak, the edge sample included
-    after = time >= wake
-    start = np.interp(wake, time, vref)
-    return max(start, vref[after].max())
+    return peak_from(time, vref, wake)
 
 
 def final_value(time, vref):
