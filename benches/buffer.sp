@@ -13,9 +13,10 @@
 Vsup sup 0 pwl(0 0 20u {vdd})
 Rsup sup vdd 10
 
-* pins through 1 kOhm, PD low, code 1000
+* pins through 1 kOhm, PD following the supply up and low from 21 us, code 1000
 Vhigh high 0 pwl(0 0 20u {vdd})
-Rpd pd 0 1k
+Vpd pdsrc 0 pwl(0 0 20u {vdd} 21u {vdd} 21.01u 0)
+Rpd pdsrc pd 1k
 Rt3 high t3 1k
 Rt2 t2 0 1k
 Rt1 t1 0 1k
@@ -30,7 +31,7 @@ XLOAD vref 0 vref_load
 .param tone_scale = 1
 .param volt_amp = {tone_scale * 1m}
 .param curr_amp = {tone_scale * 100n}
-.param start = 80u
+.param start = 55u
 
 * whole periods left to settle (s) and then measured (m) at each tone
 .param s1 = 2 m1 = 3
@@ -56,10 +57,10 @@ save v(vref) v(xdut.a) v(xdut.b) v(xdut.e) i(vprobe)
 tran 0.1u $&tend 0 $&tmax uic
 
 * operating state before the first tone
-meas tran volt avg v(vref) from=70u to=80u
-meas tran node_a avg v(xdut.a) from=70u to=80u
-meas tran node_b avg v(xdut.b) from=70u to=80u
-meas tran node_e avg v(xdut.e) from=70u to=80u
+meas tran volt avg v(vref) from=45u to=55u
+meas tran node_a avg v(xdut.a) from=45u to=55u
+meas tran node_b avg v(xdut.b) from=45u to=55u
+meas tran node_e avg v(xdut.e) from=45u to=55u
 if volt > 0.5 & volt < 0.7 & abs(node_a - node_b) < 0.01 & node_e > 0.03
   echo "VREF before the tones: $&volt V"
 

@@ -11,12 +11,13 @@
 
 * supply through 10 Ohm, ramped from 0 V in the power-up transient
 Vsup src 0 {vdd}
-Vramp src sup dc 0 pwl(0 {vdd * powerup} 20u 0)
+Vramp src sup dc 0 pwl(0 {vdd * powerup} {ramp} 0)
 Rsup sup vdd 10
 
-* pins through 1 kOhm, PD low, code 1000
-Vhigh high 0 pwl(0 {vdd * (1 - powerup)} 20u {vdd})
-Rpd pd 0 1k
+* pins through 1 kOhm, PD high in the power-up transient and low after it, code 1000
+Vhigh high 0 pwl(0 {vdd * (1 - powerup)} {ramp} {vdd})
+Vpd pdsrc 0 pwl(0 0 {ramp} {vdd * powerup} {release} {vdd * powerup} {release + 10n} 0)
+Rpd pdsrc pd 1k
 Rt3 high t3 1k
 Rt2 t2 0 1k
 Rt1 t1 0 1k

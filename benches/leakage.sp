@@ -28,7 +28,7 @@ XLOAD vref 0 vref_load
 
 .control
 save v(vref) i(vsup) i(vhigh) i(vpd)
-tran 0.5u 400u uic
+tran 0.05u 400u 0 0.05u uic
 meas tran vref_run avg v(vref) from=130u to=150u
 meas tran vref_sleep max v(vref) from=300u to=400u
 meas tran isup avg i(vsup) from=300u to=400u

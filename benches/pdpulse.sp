@@ -12,9 +12,11 @@
 Vsup sup 0 pwl(0 0 20u {vdd})
 Rsup sup vdd 10
 
-* run, then one PD pulse of width {pulse} from 120 us; 10 ns edges through 1 kOhm
+* PD follows the supply up and falls at 21 us, so VREF has settled by 55 us, where one
+* pulse of width {pulse} starts; 10 ns edges through 1 kOhm
 .param pulse = 200n
-Vpd pdsrc 0 pwl(0 0 120u 0 120.01u {vdd} {120.01u + pulse} {vdd} {120.02u + pulse} 0)
+Vpd pdsrc 0 pwl(0 0 20u {vdd} 21u {vdd} 21.01u 0 55u 0 55.01u {vdd} {55.01u + pulse} {vdd}
++ {55.02u + pulse} 0)
 Rpd pdsrc pd 1k
 Vhigh high 0 pwl(0 0 20u {vdd})
 Rt3 high t3 1k
@@ -29,11 +31,17 @@ XLOAD vref 0 vref_load
 * single transient from uic needs no operating point, which KLU fails to find on that core
 .option klu
 
+* the record ends 40 us after the pulse
+.csparam stop = {95.02u + pulse}
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(pd)
-tran 0.05u 190u uic
-wrdata pdpulse.txt v(vref) v(pd)
+set saved = ( v(vref) v(pd) )
+save $saved
+
+* 0.05 us largest step through the power-up and the releases
+tran 0.05u $&stop 0 0.05u uic
+wrdata pdpulse.txt $saved
 .endc
 .end

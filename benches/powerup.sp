@@ -30,8 +30,12 @@ XLOAD vref 0 vref_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(pd)
-tran 0.05u 100u uic
-wrdata powerup.txt v(vref) v(pd)
+set saved = ( v(vref) v(pd) )
+save $saved
+
+* The record ends 40 us after the ramp, where VREF has settled to its final value.
+* 0.05 us largest step through the power-up
+tran 0.05u 60u 0 0.05u uic
+wrdata powerup.txt $saved
 .endc
 .end

@@ -12,9 +12,10 @@
 Vsup sup 0 pwl(0 0 20u {vdd})
 Rsup sup vdd 10
 
-* pins through 1 kOhm, PD low, code 1000
+* pins through 1 kOhm, PD following the supply up and low from 21 us, code 1000
 Vhigh high 0 pwl(0 0 20u {vdd})
-Rpd pd 0 1k
+Vpd pdsrc 0 pwl(0 0 20u {vdd} 21u {vdd} 21.01u 0)
+Rpd pdsrc pd 1k
 Rt3 high t3 1k
 Rt2 t2 0 1k
 Rt1 t1 0 1k
@@ -29,12 +30,14 @@ XLOAD vref 0 vref_load
 
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.e) i(vsup)
-tran 0.2u 400u uic
-meas tran vref_end avg v(vref) from=380u to=400u
-meas tran a_end avg v(xdut.a) from=380u to=400u
-meas tran b_end avg v(xdut.b) from=380u to=400u
-meas tran e_end avg v(xdut.e) from=380u to=400u
-meas tran isup avg i(vsup) from=300u to=400u
+
+* 0.05 us largest step through the power-up and the release
+tran 0.05u 85u 0 0.05u uic
+meas tran vref_end avg v(vref) from=75u to=85u
+meas tran a_end avg v(xdut.a) from=75u to=85u
+meas tran b_end avg v(xdut.b) from=75u to=85u
+meas tran e_end avg v(xdut.e) from=75u to=85u
+meas tran isup avg i(vsup) from=55u to=85u
 if vref_end > 0.5 & vref_end < 0.7 & abs(a_end - b_end) < 0.01 & e_end > 0.03
   let idd_ua = -isup*1e6
   print idd_ua

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from qbg import MeasurementError  # noqa: E402
 from qbg.drift import box_tc_ppm  # noqa: E402
 from qbg.ngspice import ngspice_errors, run_deck  # noqa: E402,F401
-from qbg.macro import (FIXTURE, SAMPLE, SETTLED_US, STEPPED_BITS, TEMPS, WINDOW_US,  # noqa: E402,F401
+from qbg.macro import (FIXTURE, SAMPLE, SETTLED_US, STEPPED_BITS, STEPS_FROM_US, TEMPS, WINDOW_US,  # noqa: E402,F401
                        code_bits, code_deck, dead_points, fixed_bits, read_samples,
                        temperature_deck)
 from qbg.trim import CODES, nearest_code  # noqa: E402

@@ -12,8 +12,8 @@
 Vsup sup 0 pwl(0 0 20u {vdd})
 Rsup sup vdd 10
 
-* run, sleep from 120 us, wake at 170 us; 10 ns edges through 1 kOhm
-Vpd pdsrc 0 pwl(0 0 120u 0 120.01u {vdd} 170u {vdd} 170.01u 0)
+* PD follows the supply up and falls at 21 us; 10 ns edge through 1 kOhm
+Vpd pdsrc 0 pwl(0 0 20u {vdd} 21u {vdd} 21.01u 0)
 Rpd pdsrc pd 1k
 Vhigh high 0 pwl(0 0 20u {vdd})
 Rt3 high t3 1k
@@ -31,8 +31,13 @@ XLOAD vref 0 vref_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(pd)
-tran 0.05u 230u uic
-wrdata wakeup.txt v(vref) v(pd)
+set saved = ( v(vref) v(pd) v(xdut.vcore) v(xdut.holdx) )
+save $saved
+
+* The record ends 44 us after the wake, so that a wake-up of 30 us is still timed against
+* a settled final value.
+* 0.05 us largest step through the power-up and the release
+tran 0.05u 65u 0 0.05u uic
+wrdata wakeup.txt $saved
 .endc
 .end

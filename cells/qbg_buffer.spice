@@ -1,5 +1,5 @@
 * qbg_buffer: VREF output buffer
-.subckt qbg_buffer VDD VSS INP FB OUT IB PD
+.subckt qbg_buffer VDD VSS INP FB OUT IB PD PD_B RB STARTED
 
 * Bias diode, the unit of every NMOS mirror below
 * At 2/2 um the tail stays saturated with 0.17 V across it (INP 0.557 V, slow_cold).
@@ -11,12 +11,22 @@ XMT2 TAIL IB FOOT VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMT3 TAIL IB FOOT VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * Tail footer, minimum L for the lowest NMOS leakage in power-down
-* Its gate is the hold timer's ramp, so the tail comes on over about 1 us.
-XMFT FOOT TM VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMFT FOOT PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* Input pair, 75 um2 each for offset, W/L 0.12 keeps gm/Id near 10 so that Cc stays small
-XM1 C1 INP TAIL VSS sg13_lv_nmos w=3u l=25u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XM2 C2 FB TAIL VSS sg13_lv_nmos w=3u l=25u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* Input pair, 75 um2 each for offset
+* L 12.5 um: the channel charge that M1 takes from the high-impedance tap node as its
+* current changes goes with L squared, a quarter of that at L 25 um.
+XM1 C1 INP S1 VSS sg13_lv_nmos w=6u l=12.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XM2 C2 FB S2 VSS sg13_lv_nmos w=6u l=12.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+
+* Release devices under the pair, M1S on the hold ramp RB and M2S, its match, always on
+* While RB rises, M1S limits the input side and OUT follows RB up, and once RB is well
+* above VCORE both are switches of about 1 kOhm. A small keep-alive current under each
+* input defines its source while M1S is open.
+XM1S S1 RB TAIL VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM2S S2 PD_B TAIL VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMK1 S1 IB FOOT VSS sg13_lv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.3u pd=1.3u ; about IB / 27
+XMK2 S2 IB FOOT VSS sg13_lv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Self-cascode of the pair
 * A long NMOS here has an Early voltage of only about 5 V. The short wide device on
@@ -41,33 +51,21 @@ XM6 OUT N1 VDD VDD sg13_lv_pmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6u
 XMS1 OUT IB VSS VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMS2 OUT IB VSS VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* Miller compensation, 1.2 pF and 200 kOhm
+* Miller compensation, 3 pF and 80 kOhm, for the pair's gm at L 12.5 um
 * Rz puts a left-half-plane zero just below the crossover. It is rppd because rhigh
 * would move that zero by a factor of two over the corners.
-XCC N1 NZ cap_cmim w=28u l=28u
-XRZ NZ OUT VSS rppd w=0.5u l=400u
+XCC N1 NZ cap_cmim w=45u l=45u
+XRZ NZ OUT VSS rppd w=0.5u l=160u
 
-* Power-down and hold: M6 off, OUT held low, the bias line held low in power-down only
+* Power-down: M6 off, OUT held low, the bias line held low
 * The pull-up has L 0.5 because a minimum-L PMOS leaks nanoamperes into N1 at fast_hot.
 * The NMOS pull-downs have minimum L for the lowest leakage.
-XMPU N1 REL VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMPD OUT HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMPU N1 PD_B VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMPD OUT PD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMBOFF IB PD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* Hold timer: the buffer stays off until the core loop has settled
-* A copy of IB charges TM from 0 V, so the count starts only once the core carries current,
-* after power-down and at power-up alike. HOLD falls 6 to 8 us after the core starts.
-XMTN ND IB VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMTD ND ND VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMTC TM ND VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XCT TM VSS cap_cmim w=20u l=20u
-XMTR TM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-* Two inverters to HOLD and REL
-XMH1N HOLD TM VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMH1P HOLD TM VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMH2N REL HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMH2P REL HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* Hold: N1 pulled up while the start-up kicks, so M6 is off and OUT sits at VSS on its sinks
+XMHU N1 STARTED VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * Input capacitor, 1 pF, against the kick of the pair's gates on the high-impedance tap node
 * when the tail comes on

@@ -126,15 +126,15 @@ The circuit, the drawn core and the error model were read again after the core w
    * - CR1
      - serious
      - fast_hot, PD falls: the op-amp's second stage pulls against the kick (D2 near 0.89 V), so PG stands at 0.860 V, against 0.817 V in operation, when the kick lets go. VCORE dips from 0.581 to 0.447 V, and most of the 12.9 us wake-up is the recovery from that dip.
-     - The op-amp held neutral (D2 tied to D1) while the kick acts, with the kick landing PG 17 to 20 mV below its final value, cut the PG overshoot after the release at fast_hot from 43 to 29 mV. Letting the kick or the injection go over 0.3 to 3 us made slow_cold worse (design note on the wake-up and the output hold).
-     - project rows wakeup_overshoot and powerup_overshoot at every corner (wakeup and powerup benches), row wakeup
-     - open: the fix was built and measured, and taken back (wakeup-hold in signoff/pending)
+     - The op-amp is held neutral (D2 tied to D1) while the kick acts, and the kick's replica lands PG near its final value. The buffer is held through a count that starts when the kick lets go and is released onto a ramp, so what is left of the recovery does not reach VREF (design note on the wake-up and the output hold).
+     - project rows wakeup_overshoot, powerup_overshoot and vcore_hold (wakeup and powerup benches), rows wakeup and wakeup_mismatch
+     - fixed
    * - CR2
      - serious
      - fast_hot: the buffer's hold timer is charged by a copy of IB, so it ends earliest where the loop is slowest, 3.8 us after PD falls and at the bottom of the dip. VREF overshoots its final value by 1.9 %, and by 3.7 % in one mismatch sample. After a PD pulse of 200 ns the partly discharged core is overdriven and the buffer is released into it.
-     - One hold count in qbg_pdctl, started when the start-up lets go and re-armed by any PD pulse, charged by a current that does not grow at fast_hot, cut the PD-pulse overshoots from up to 50 % to 0.4 % or less at typical and slow_cold. Overshoot rows at 0.5 % of the final value and a bench of PD pulses of 50 ns, 1 us and 10 us are in the sign-off.
-     - project rows wakeup_overshoot and powerup_overshoot and the rows of the short-pulse bench pdpulse, at every corner
-     - open: the fix was built and measured, and taken back (wakeup-hold in signoff/pending)
+     - One count in qbg_pdctl, from the start-up's release, charged by a long PMOS with VDD across its gate, 5.8 to 6.8 us at the three corners. Every PD pulse, however short, is stretched to an internal power-down of about 1 us that discharges nodes A and B and re-arms the start-up and the count.
+     - project rows wakeup_overshoot and powerup_overshoot and the rows of the pdpulse bench (50 ns to 10 us), at every corner
+     - fixed
    * - CR3
      - serious
      - slow_cold, -30 C, 1.20 V: the operating point of the model's buffer block came from the transient fallback, and the model took an offset of -2.64 mV from it. The predicted VREF was 2.6 mV off, and the model's grid record gave a line regulation of 9.56 mV/V.
@@ -153,3 +153,61 @@ The circuit, the drawn core and the error model were read again after the core w
      - The missing term is found and modelled.
      - project row model_line (model bench, every corner)
      - fixed
+
+Review of the third revision: the wake-up and loss of supply
+-----------------------------------------------------------
+
+The landed circuit was read again after the wake-up repair had been built and taken back: its stopped power-up transients were traced to the repair's own release edge, and supply dips were found to replay the short PD pulse. The revision that followed was read by one reviewer with the specification, the locked rows, the plan, the netlists and the design note on the wake-up, by reading and calculation, and each finding was checked against the netlists and the recorded runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 24 22 9
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - WR1
+     - serious
+     - A count long enough for the fast_hot core (VCORE 1.4 % high 10 us after PD falls, about 11 us of count) is about 10 us at slow_cold, where the wake-up took 18.5 us and the worst sample would pass 20 us.
+     - The count is 5.8 to 6.8 us at the three corners. The buffer follows a release ramp after the count, slow enough that it reaches VCORE after the fast_hot core's swing. The faster loop at fast_hot that was tried is in the design note, with why it was not kept.
+     - rows wakeup and wakeup_mismatch, project rows wakeup_overshoot and vcore_hold
+     - fixed
+   * - WR2
+     - not kept
+     - The reviewer read a count that drives its current into its clamp all through power-down. In the built repair that PMOS has its gate on PD_BUF and a series PMOS on the kick signal, so it is off whenever the count is held.
+     - None needed. The count, the one-shot and the release ramp are in the leakage table of the design note on the power-down leakage.
+     - row powerdown_current
+     - not a fault
+   * - WR3
+     - serious
+     - A PD pulse shorter than about 0.5 us re-arms the precharge and the count but leaves node A charged, so the next kick is cut short; the repair gave 7.5 % overshoot after 50 ns at fast_hot.
+     - Any PD pulse starts an internal power-down of about 1 us (the one-shot YD in qbg_pdctl), which discharges nodes A and B through two short NMOS in series each and sets the op-amp neutral. Node F is left to its resistor, because it is not a port of the drawn core.
+     - project rows pdpulse_settle and pdpulse_overshoot at pulses of 50 ns, 0.5, 1, 2 and 10 us
+     - fixed
+   * - WR4
+     - serious
+     - At slow_cold the core's mirror leaves saturation below about 0.97 V; a detector tripping at 0.9 V would leave the hold released through a dip to 0.92 V.
+     - The supply detector qbg_por holds the count while it reads low, and its trip after the release starts the one-shot. A bench dips the supply while the macro runs.
+     - project rows brownout_settle and brownout_overshoot (brownout bench)
+     - see signoff/pending
+   * - WR5
+     - serious
+     - A programmed die whose TRIM pins read another code would step the tree at the release if the fuse read were latched at the hold's end.
+     - Not built yet: the fuse trim is later work. The count's ramp TM is the hold's side of an early latch point.
+     - the fuse trim's rows, when built
+     - open
+   * - WR6
+     - moderate
+     - PD2 falling while the macro runs would switch the second buffer on with a 10 ns edge and no hold.
+     - Not built yet: the second output is later work. The release ramp RB and the follower release of the buffer are the pattern for it.
+     - the second output's rows, when built
+     - open
+   * - WR7
+     - moderate
+     - A 0.05 us cap on every power-up transient puts about 200,000 steps on the 10 ms ramp.
+     - The short transients that power up, release, pulse or dip, and the whole-macro power-ups of the tc and model benches, have a largest step of 0.05 us. The 10 ms ramp keeps its 2 us step, checked against 0.05 us on a 1 ms ramp at each corner.
+     - runs/startupstep.txt (make startupstep)
+     - see signoff/pending

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from model.predict import parts_at, report, terms_at, vref_at  # noqa: E402
 from qbg import MeasurementError, finite_array  # noqa: E402
 from qbg.drift import box_tc_ppm, line_mv_per_v  # noqa: E402
-from qbg.macro import (FIXTURE, SAMPLE, SETTLED_US, TEMPS, code_deck, fixed_bits,  # noqa: E402
+from qbg.macro import (FIXTURE, POWER_UP_TRAN, SAMPLE, SETTLED_US, TEMPS, code_deck, fixed_bits,  # noqa: E402
                        read_samples, temperature_deck)
 from qbg.ngspice import run_deck  # noqa: E402
 from qbg.trim import CODES, UNTRIMMED, trim_figures  # noqa: E402
@@ -37,7 +37,7 @@ def transistors(folder, header, netlist, temps, corner_temp):
 
     # Both supply ends at the corner's temperature
     print("model: transistor VREF at both supply ends", flush=True)
-    steps = "".join(f"alterparam vdd={supply}\nreset\ntran 0.5u {SETTLED_US}u uic\n"
+    steps = "".join(f"alterparam vdd={supply}\nreset\n" + POWER_UP_TRAN.format(stop=SETTLED_US) + "\n"
                     + SAMPLE.format(start=SETTLED_US - 10, stop=SETTLED_US, label=supply,
                                     table="macro_supplies.txt") + "destroy\n"
                     for supply in LINE_SUPPLIES)

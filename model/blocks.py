@@ -18,10 +18,10 @@ import make_qbg_core as writer  # noqa: E402
 
 # Instances of the circuit blocks, the only lines here that follow the cells' ports
 OPAMP = "XOP vdd 0 d1 d2 tail pg vcp pd_b qbg_opamp"
-STARTUP = "XSTART vdd 0 a pg 0 pd_b qbg_startup"
+STARTUP = "XSTART vdd 0 a bn pg dn dn 0 pd_b kick started qbg_startup"
 TRIM = ("XTRIM vdd 0 b3 b2 b1 b0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 "
         "vcore qbg_trim")
-BUFFER = "XBUF vdd 0 inp out out ib 0 qbg_buffer"
+BUFFER = "XBUF vdd 0 inp out out ib 0 pd_b pd_b pd_b qbg_buffer"
 
 # Junction sweep: per-instance currents kept for the law, around the core's 4 to 60 nA
 JUNCTION_VOLTS = (0.2, 0.9, 0.002)
@@ -188,12 +188,13 @@ def startup(folder, header, netlist, conditions):
 
     conditions: dicts with temp, vdd, va and pg.
     """
-    cards = ["VDD vdd 0 1.2", "VPDB pd_b 0 1.2", "VA a 0 0.6", "VPG pg 0 0.7", STARTUP]
+    cards = ["VDD vdd 0 1.2", "VPDB pd_b 0 1.2", "VA a 0 0.6", "VB bn 0 0.6", "VD dn 0 0.8",
+             "VPG pg 0 0.7", STARTUP]
     lines = []
     for index, case in enumerate(conditions):
         lines += [f"option temp={case['temp']}", f"alter @vdd[dc]={case['vdd']}",
                   f"alter @vpdb[dc]={case['vdd']}", f"alter @va[dc]={case['va']}",
-                  f"alter @vpg[dc]={case['pg']}", "op",
+                  f"alter @vb[dc]={case['va']}", f"alter @vpg[dc]={case['pg']}", "op",
                   "let drawn = -i(va)", f"echo \"startup {index} $&drawn\" >> startup.txt",
                   "destroy all"]
     (folder / "startup.txt").unlink(missing_ok=True)

@@ -6,8 +6,14 @@ from qbg import MeasurementError
 from qbg.trim import CODES
 
 TEMPS = [-40, -30, -20, -10, 0, 10, 20, 27, 35, 45, 55, 65, 75, 85]
-WINDOW_US = 30
-SETTLED_US = 150
+WINDOW_US = 10
+SETTLED_US = 60
+STEPS_FROM_US = 60
+
+# Largest time step of the power-up transients below: 0.05 us, as in the wake-up, pulse
+# and dip benches. With 0.5 us and with 0.2 us the start-up's kick stopped some of these
+# power-ups with a time step too small.
+POWER_UP_TRAN = "tran 0.05u {stop}u 0 0.05u uic"
 
 # Every figure comes from a power-up transient, because the operating point of the
 # self-biased core is not reliable at every corner.
@@ -30,7 +36,7 @@ XLOAD vref 0 vref_load
 
 # Code k from 100 us + k windows, each bit a pulse train with 10 ns edges
 STEPPED_BITS = "\n".join(
-    f"Vb{bit} b{bit} 0 pulse(0 {{vdd}} {100 + WINDOW_US * 2**bit}u 10n 10n "
+    f"Vb{bit} b{bit} 0 pulse(0 {{vdd}} {STEPS_FROM_US + WINDOW_US * 2**bit}u 10n 10n "
     f"{WINDOW_US * 2**bit - 0.01}u {2 * WINDOW_US * 2**bit}u)" for bit in range(4))
 
 SAMPLE = """\
@@ -88,7 +94,7 @@ def read_samples(path, count, where):
 
 def temperature_deck(code, temps, table):
     """Control body: one power-up transient at each temperature, at one code."""
-    runs = "".join(f"option temp={temp}\ntran 0.5u {SETTLED_US}u uic\n"
+    runs = "".join(f"option temp={temp}\n" + POWER_UP_TRAN.format(stop=SETTLED_US) + "\n"
                    + SAMPLE.format(start=SETTLED_US - 10, stop=SETTLED_US, label=temp, table=table)
                    + "destroy\n" for temp in temps)
     return (FIXTURE.format(bits=fixed_bits(code)) + "\n.control\n"
@@ -97,9 +103,9 @@ def temperature_deck(code, temps, table):
 
 def code_deck(temp, table):
     """Control body: one power-up transient that steps through every code, at one temperature."""
-    samples = "".join(SAMPLE.format(start=100 + WINDOW_US * (code + 1) - 5,
-                                    stop=100 + WINDOW_US * (code + 1), label=code,
+    samples = "".join(SAMPLE.format(start=STEPS_FROM_US + WINDOW_US * (code + 1) - 5,
+                                    stop=STEPS_FROM_US + WINDOW_US * (code + 1), label=code,
                                     table=table) for code in range(CODES))
     return (FIXTURE.format(bits=STEPPED_BITS) + "\n.control\n"
             f"option temp={temp}\nsave v(vref) v(xdut.a) v(xdut.b) v(xdut.e)\n"
-            f"tran 0.2u {100 + WINDOW_US * CODES}u uic\n" + samples + ".endc")
+            + POWER_UP_TRAN.format(stop=STEPS_FROM_US + WINDOW_US * CODES) + "\n" + samples + ".endc")

@@ -4,22 +4,25 @@ import sys
 
 from qbg import MeasurementError
 from qbg.drift import line_mv_per_v
-from qbg.overshoot import overshoot_pct, pulse_recovery
+from qbg.overshoot import dip_recovery, overshoot_pct, pulse_recovery
 from qbg.loop import (check_converged_log, margin_from_tones, phase_margin, read_loop_gain,
                       read_tone_plan, tone_loop_gain)
 from qbg.step import step_figures
 from qbg.trim import cover_sides
-from qbg.wakeup import pd_pulse, settle_time, vref_peak_after_wake, vref_peak_power_up
+from qbg.wakeup import (pd_pulse, settle_time, vcore_at_hold_end, vref_peak_after_wake,
+                        vref_peak_power_up)
 from qbg.wrdata import read_columns
 
 
 def wakeup(path):
-    time, vref, pd = read_columns(path, ("time", "v(vref)", "v(pd)"))
+    time, vref, pd, vcore, holdx = read_columns(
+        path, ("time", "v(vref)", "v(pd)", "v(xdut.vcore)", "v(xdut.holdx)"))
     settle = settle_time(time, vref, pd)
-    wake = pd_pulse(time, pd)[1]
+    wake = pd_pulse(time, vref, pd)[1]
     return {"t_settle_us": settle * 1e6,
             "vref_peak_v": vref_peak_after_wake(time, vref, pd),
-            "overshoot_pct": overshoot_pct(time, vref, wake)}
+            "overshoot_pct": overshoot_pct(time, vref, wake),
+            "vcore_hold_pct": vcore_at_hold_end(time, vref, pd, vcore, holdx)}
 
 
 def powerup(path):
@@ -31,6 +34,11 @@ def powerup(path):
 def pdpulse(path):
     settle, overshoot = pulse_recovery(*read_columns(path, ("time", "v(vref)", "v(pd)")))
     return {"t_settle_us": settle * 1e6, "overshoot_pct": overshoot}
+
+
+def brownout(path):
+    settle, overshoot, lowest = dip_recovery(*read_columns(path, ("time", "v(vref)", "v(vdd)")))
+    return {"t_settle_us": settle * 1e6, "overshoot_pct": overshoot, "dip_min_v": lowest}
 
 
 def line(path):
@@ -67,7 +75,7 @@ def step(path):
 
 # kind: (function, its files)
 KINDS = {"wakeup": (wakeup, "FILE"), "powerup": (powerup, "FILE"), "pdpulse": (pdpulse, "FILE"),
-         "line": (line, "FILE"), "trim": (trim, "FILE"),
+         "brownout": (brownout, "FILE"), "line": (line, "FILE"), "trim": (trim, "FILE"),
          "loop": (loop, "FILE LOG"), "tian": (tian, "FILE PLAN"),
          "step": (step, "FILE")}
 

@@ -39,11 +39,11 @@ def test_fixed_bits_drive_the_code():
 def test_stepped_bits_hold_each_code_for_its_window():
     cards = {line.split()[0]: line for line in tc.STEPPED_BITS.splitlines()}
     for code in range(16):
-        middle = 100 + tc.WINDOW_US * (code + 0.5)
+        middle = tc.STEPS_FROM_US + tc.WINDOW_US * (code + 0.5)
         read = sum(pulse_level(cards[f"Vb{bit}"], middle) << bit for bit in range(4))
         assert read == code
     # before the first window every pin is low
-    assert all(pulse_level(card, 99) == 0 for card in cards.values())
+    assert all(pulse_level(card, tc.STEPS_FROM_US - 1) == 0 for card in cards.values())
 
 
 def write(tmp_path, lines):

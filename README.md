@@ -7,7 +7,8 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
 ```
             VDD
              |
-   PD --> qbg_pdctl --> PD_B, PD_BUF (to every block)
+   PD --> qbg_pdctl: one-shot of about 1 us --> PD_B, PD_BUF (to every block)
+             |        hold count TM from the start-up's release --> HOLDX, release ramp RB
              |
    +---------+-----------------------------------------+
    | qbg_core: cascoded PMOS mirror on PG, VCP          |
@@ -15,13 +16,13 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
    |   M2 (2) -> B : Q2 (64 x Nx=4) -> E || R2B         |      qbg_trim        qbg_buffer
    |   M3 (4) -> F : Q3 (64 x Nx=8) -> E || R2F         |  T0..T15 -> VCORE --> (+)   OUT --+--> VREF
    |   E : R1                                           |   TRIM[3:0]           (-) <-----+
-   |   M4 (2) -> R3 string, 176 units, taps T0..T15     |
+   |   M4 (2) -> R3 string, 176 units, taps T0..T15     |                 RB --> follows RB up to VCORE
    |   M6 (1) -> IB_BUF, buffer bias                    |
    |   input pair on A and B -> D1, D2, TAIL            |
    +----------------------------------------------------+
         ^ PG, VCP            | D1 D2 TAIL
         |                    v
-   qbg_startup (senses A) -> qbg_opamp (two-stage Miller) -> PG, cascode bias VCP
+   qbg_startup (senses A, KICK, STARTED) -> qbg_opamp (two-stage Miller) -> PG, cascode bias VCP
 ```
 
 ## Blocks
@@ -30,11 +31,15 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
 |---|---|---|
 | qbg_core | cells/qbg_core.spice, typed out by cells/make_qbg_core.py; drawn by layout/qbg_core.py | junctions, resistor strings, cascoded PMOS mirror in half units, op-amp input pair, node-A capacitor |
 | qbg_opamp | cells/qbg_opamp.spice | load mirror, tail, second stage, Miller capacitor and nulling resistor, cascode bias VCP, power-down switches |
-| qbg_startup | cells/qbg_startup.spice | junction-current sense, kick on PG bounded by a replica of the operating point, injection into node A, power-down precharge |
+| qbg_startup | cells/qbg_startup.spice | junction-current sense, kick on PG bounded by a replica of the operating point, injection into node A, the op-amp held neutral while the kick acts, discharge of nodes A and B in power-down |
 | qbg_trim | cells/qbg_trim.spice | 16:1 transmission-gate tree on the R3 taps |
-| qbg_buffer | cells/qbg_buffer.spice | two-stage unity-gain buffer with output pull-down, held by a timer until the core has settled |
-| qbg_pdctl | cells/qbg_pdctl.spice | two inverters for PD_B and PD_BUF |
+| qbg_buffer | cells/qbg_buffer.spice | two-stage unity-gain buffer with output pull-down, whose input side follows the release ramp RB up to VCORE |
+| qbg_pdctl | cells/qbg_pdctl.spice | one-shot internal power-down of about 1 us, PD_B and PD_BUF, the hold count and the release ramp |
 | quasibandgap | cells/quasibandgap.spice | top level, connects the blocks |
+
+## Wake-up and power-down
+
+When PD falls, the macro stays in an internal power-down for about 1 us, and so does it after a PD pulse of any width, so that nodes A and B are discharged and the start-up is re-armed. The start-up then kicks the core while the op-amp is held neutral. When the kick lets go, a count of 6 to 7 us runs, and after it the buffer's output follows a ramp up to VCORE instead of slewing, so VREF rises into its band from below. The design note on the wake-up and the output hold gives the design and the variants that were run.
 
 ## Ports
 
@@ -59,7 +64,7 @@ qbg_core is drawn by layout/qbg_core.py from the kit's PCells, with the sizes an
 | Mirror and pair | layout/mirror.py | 15 half units in a mirrored order with the buffer bias at the centre, the cascodes in a second row in the same order, the header outside, the input pair ABBA with dummies |
 | Node-A capacitor | layout/mirror.py | four cmim units of 50 by 50 um |
 
-The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and every port is labelled on Metal3. signoff/qbg_core.toml checks the drawn core: DRC, LVS, extraction and the row core_vcore, which closes the extracted core's loop with the schematic op-amp, start-up, trim and buffer. `make layoutcheck` counts the rhigh units of every string and tap segment in the extracted netlist against the writer (LVS merges series resistors and accepts 1 %), and measures LU.b and the wide-metal spaces on the GDS. signoff/quasibandgap.toml lists the same layout, so every bench of the macro runs on the extracted core. The dummies of the junction array are drawn without their emitter window, so that they are not extracted (design note on the extracted operating point).
+The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and every port is labelled on Metal3. signoff/qbg_core.toml checks the drawn core: DRC, LVS, extraction and the row core_vcore, which closes the extracted core's loop with the schematic op-amp, start-up, trim and buffer. `make layoutcheck` counts the rhigh units of every string and tap segment in the extracted netlist against the writer (LVS merges series resistors and accepts 1 %), and measures LU.b and the wide-metal spaces on the GDS. signoff/quasibandgap.toml lists the same layout with `make extraction`'s netlist, Magic's extraction with the schematic's selft=0 on every npn13G2, so every bench of the macro runs on the extracted core with one junction model. The dummies of the junction array are drawn without their emitter window, so that they are not extracted (design note on the extracted operating point).
 
 ## Results
 

@@ -90,6 +90,23 @@ Of these, the gate of XMXW is moved to PD in the circuit; the two buffer devices
 
 The gate of XMJS, the start-up's injection switch, is the largest single path (9.1 nA). It cannot simply be made smaller, because the injection then weakens and the wake-up at slow_cold slows from 12.9 us to 18.6 us at 0.5/1 um (6.4 nA less) and to 16.1 us at 1/0.5 um (6.6 nA less).
 
+## The hold, the one-shot and the release
+
+The one-shot, the count, the release ramp and the buffer's release devices (design note on the wake-up and the output hold) add the entries below. They come from the leakage deck at fast_hot on the extracted core with selft=0, with the supply detector not yet in the macro. The powerdown figure of that run is 50.6 nA, against 55.3 nA before, because the buffer's old hold timer is gone.
+
+| Block | Entry from VDD | Devices that set the current | W/L (um) | VG, VD, VS (V) | Mechanism | nA |
+|---|---|---|---|---|---|---|
+| qbg_pdctl | XMDP, holds HOLDX at VDD | XMDN, the count's weak pull-down, long and so leaky | 0.3/4 | 0, 1.32, 0 | channel | 2.71 |
+| qbg_pdctl | XMP2, holds PDBI and PD_BUF | XMN2, off | 0.5/0.13 | 0, 1.32, 0 | channel | 0.86 |
+| qbg_pdctl | XMP1, XMLP, XMOP, XMYP, off | each alone | 1/0.5, 0.3/0.5 | 1.32, 0, 1.32 | channel | 0.34, 0.15, 0.15, 0.15 |
+| qbg_pdctl | gates on with their channel at VSS | XMTR, XMYN, XMN1, XMCS, XMRR, XMLN, XMON | | 1.32, 0, 0 | gate tunnelling | 1.00 |
+| qbg_startup | XMPRE, holds KICK | XMSN and XMEQ, on, their gates | 0.3/0.5, 2/0.5 | 1.32, 0, 0 | gate tunnelling, channel | 2.64 |
+| qbg_startup | the gate of XMJS into node A | now sunk by the discharge devices XMDA1 and XMDA2, not by node A's resistor | 2/1 | 1.32, 0, 0 | gate tunnelling | 11.9 |
+| qbg_buffer | XMHU, on | its gate; XMPU and XMHU hold N1 | 0.5/0.5 | 0, 1.32, 1.32 | gate tunnelling | 0.11 |
+| qbg_buffer | the tail, keep-alive and release devices | XMFT, 0.99 nA through the pair | 2/0.13 | 0, 0.08, 0 | channel | 0.99 |
+
+The count's pull-down XMDN is the largest new path. A minimum-length device there would leak less, but it is strong enough to move the count's end away from one PMOS threshold below VDD, which keeps the count within 6 to 7 us over the corners, so it is kept.
+
 ## Running the leakage deck
 
 benches/leakage.sp repeats the powerdown bench (code 1000, PD high from 150 us) and lists every transistor's terminal currents and voltages at 400 us with the ngspice `show` command. It is not a sign-off bench, so you run it through a configuration that includes the macro's:

@@ -1,42 +1,57 @@
-# Wake-up: kick wind-up and the output hold
+# Wake-up: the hold, its release and the internal power-down
 
-## What fails
+## The design
 
-At fast_hot the op-amp's second stage pulls against the start-up kick. While the kick holds PG down, node B runs ahead of node A, the pair steers the tail to D2, D2 falls to about 0.89 V and all twelve M6 devices drive PG up. When the kick lets go, PG rises 43 mV above its final value, the core current falls by about 30 % and VCORE dips from 0.581 to 0.447 V. The buffer's hold is a timer charged by a copy of IB, which is largest at fast_hot, so it releases the buffer 3.8 us after PD falls, at the bottom of that dip, and VREF passes its final value by 2.0 %. The timer and the start-up are re-armed by PD alone, so after a PD pulse of 50 ns the core is kicked while it still runs and the buffer follows it: VREF rises 50 % above its final value at typical and 45 % at fast_hot.
+When PD falls, or the supply comes up, VREF rises into its band in four steps.
 
-The sign-off now carries these as rows: wakeup_overshoot and powerup_overshoot (highest VREF after PD falls and on the 20 us supply ramp, at most 0.5 % above the run's final value) and the pdpulse bench (PD pulses of 50 ns, 1 us and 10 us while the macro runs, back within 0.5 % in 20 us and never 0.5 % above). The settling row is met at every corner and pulse (17.5 us at most, slow_cold, 50 ns); the overshoot rows are open in signoff/pending with their figures.
+1. The internal power-down PD_BUF ends about 1 us after PD falls (the one-shot below). The start-up kicks PG down to a replica of its operating value while the op-amp is held neutral (D2 tied to D1 by XMEQ), and two mirror currents are injected into node A so that it keeps up with node B.
+2. The start-up's sense node KICK falls once the Q1 branch carries current, and STARTED rises about 0.3 us later. STARTED releases the neutral switch and the buffer's N1 pull-up.
+3. The count. KICK's fall lets TM charge from a long PMOS with VDD across its gate, and HOLDX falls when TM reaches one PMOS threshold below VDD, 5.8 to 6.8 us after STARTED. The charge current and the threshold swing both grow with VDD and shrink with the PMOS threshold, so the count does not follow the core current, which is largest where the loop is slowest. The count is also held at zero while the supply detector reads low.
+4. The release. The buffer's input side runs through M1S, whose gate is the ramp RB, so OUT follows RB up to VCORE and then VCORE. During the count RB is clamped one NMOS gate drive above VSS, which puts OUT at about 0.25 V and M1 near its operating current. After HOLDX falls, RB rises past VCORE within 1 to 3 us and the buffer ends on VCORE as a plain follower.
 
-## The repair that was built
+| Net | Block | Role |
+|---|---|---|
+| YD | qbg_pdctl | one-shot: falls within ns on PD or a supply trip after the release, charges again through about 1 MOhm |
+| PD_BUF, PD_B | qbg_pdctl | internal power-down, from YD, each through about 200 kOhm |
+| KICK, STARTED | qbg_startup | sense node of the start-up and its inverse |
+| TM, HOLDX, REL | qbg_pdctl | count, its end, and the end inverted |
+| RB | qbg_pdctl | release ramp, the gate of the buffer's M1S |
 
-These changes were built and run (wakeup, powerup and pdpulse decks at every corner, schematic blocks around the extracted core), and are kept in the history (commit 614e704, which brought them back after a first attempt):
-- The op-amp held neutral while the kick acts: a PMOS (2/0.5 um) ties D2 to D1 until the sense node falls, so M6 carries the load mirror's copy of half the tail and neither fights nor helps the kick.
-- The kick's replica resistor at 185 um instead of 131 um, so that the kick lands PG 17 to 20 mV below its final value at every corner instead of 27 to 57 mV.
-- One hold count in qbg_pdctl: TM held at VSS while the sense node is high (in power-down and while the start-up kicks), charged by a long PMOS (0.15/100 um) with VDD across its gate, and ended one PMOS threshold below VDD. The charge current and that swing both grow with VDD and fall with the threshold, so the count is 6.3, 6.0 and 6.9 us at typical, slow_cold and fast_hot, longest where the IB copy gave its shortest.
+## Why the release is built this way
 
-| Figure, % above the final value | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| after PD falls, now / with the repair | 0.19 / 0.09 | 0.33 / 0.00 | 2.00 / 1.87 |
-| on the 20 us supply ramp | 0.29 / 0.00 | 0.00 / 1.49 | 2.61 / 2.65 |
-| after a 50 ns PD pulse | 50.2 / 0.00 | 23.1 / 0.37 | 44.8 / 7.50 |
-| after a 1 us PD pulse | 1.80 / 0.00 | 4.34 / 0.00 | 0.60 / 0.62 |
-| after a 10 us PD pulse | 0.13 / 0.00 | 2.28 / 0.00 | 1.90 / 1.31 |
+The buffer's input M1 (75 um2) sits on the tap node, whose source impedance is the lower part of the R3 string, about 620 kOhm. Any change of M1's current moves its channel charge, and that charge comes out of the tap node and returns with a time constant of about 1 us. The buffer therefore must not change M1's state near the release. The variants below were run with a diagnostic copy of the wakeup deck (the macro woken after 10 us, 50 ns and 1 us of power-down, 0.05 us steps, Magic's extraction of the core for the first five rows and the one with selft=0 for the last) at the three corners, and the table gives the worst of the three wakes.
 
-The wake-up took 11.5, 14.4 and 12.3 us (9.6, 12.9 and 12.9 us now).
+| Release | What happened | Highest VREF above final, typical / slow_cold / fast_hot |
+|---|---|---|
+| A third input on the feedback side, on RB falling from VDD | the tail followed RB down through M1's turn-on and dragged VCORE 3 % low; at the hand-over the output slewed | 0.27 / 0.63 / 1.54 % |
+| M1S under M1, M1's source left floating in the hold | M1's source rose to INP less a threshold; when M1S closed, M1 turned on hard and VCORE dipped 17 % | 0.00 / 2.05 / 0.67 % |
+| Split tail under each input, M1S as a switch between the halves | closing the switch before OUT rose doubled M1's current, and N1's release then slewed the output | 3.63 / 4.09 / 7.46 % |
+| Tail on from the wake, only N1 held | M1 went from the whole tail to half at the release, kicking the tap node up by 2.7 % | 4.62 / 4.69 / 9.51 % |
+| M1S under M1 with a keep-alive current, N1 held to STARTED, M1 at L 12.5 um | M1's operating point changes only where OUT starts to follow RB | 0.02 / 0.11 / 0.98 % |
+| The same with RB clamped through the count | kept | 0.01 / 0.40 / 0.38 % (final sizes) |
 
-## Why it is not in the circuit
+The pair was shortened from 3/25 to 6/12.5 um at the same area, because the channel charge goes with L squared. Its gm rose with it, so Cc went from 1.2 to 3 pF and the nulling resistor from 200 to 80 kOhm, which keeps the buffer's crossover near 1 MHz.
 
-With the repair, the power-up transients of the extracted core stopped with a time step too small 3 to 10 us after the supply ramp, at a junction of Q2 or Q3, while every node moved smoothly: in 3 to 7 of the dc bench's 30 mismatch samples (whose operating point then came from a transient fallback that ran for minutes), in the dc bench at slow_cold (18 minutes, no figure), and in the psrr, line, supply and powerdown benches at one corner or another. The log showed "The temperature limiting function received NaN" with the kit's selft on the extracted junctions. An extraction with the schematic's selft=0 on every junction ran those cases through, but the dc samples and psrr still stopped, with or without the neutral op-amp, without KLU, and with other step limits, each change moving the failure to another sample. The circuit before the repair runs every bench of the sign-off.
+## fast_hot and the count
 
-## What does not help the overshoot
+At fast_hot the core loop crosses over at 79 kHz against 142 kHz at slow_cold, and after the kick PG swings 25 mV past its final value and rings through most of the count. VCORE is within 0.2 % of its final value when HOLDX falls, but about 1 % high 2 us later. The release ramp is therefore slow, one PMOS of 0.15/80 um charging RB, so that the buffer reaches VCORE after that swing. Each attempt below was run with the diagnostic deck at the three corners.
 
-Each was run with the wakeup deck at every corner, on top of the repair.
+| Attempt | fast_hot peak | Cost |
+|---|---|---|
+| The op-amp's tail from the core current (a 2/2 um copy of the buffer bias), so that its gm holds at 85 C: crossover 121 kHz | 0.06 to 0.10 % | line regulation 6.90 mV/V at fast_hot (line bench), because the sink on NBIAS still moves with the supply; with the sink on the core current too, the second stage closed a positive loop and oscillated |
+| The same with the nulling resistor at 80 squares of rhigh | 0.05 to 0.08 % | at slow_cold the zero fell into a slow doublet, the loop bench's tones did not settle and the wake-up took 18.8 us |
+| STARTED rising over 2 us, so that the neutral switch lets go gradually | 0.06 to 0.58 % | slow_cold wake-up 18.3 us and a peak of 0.51 % there |
+| Release ramp at 0.15/60, 0.15/100 and 0.15/80 um (the last with the one-shot's resistor at 275 um instead of 370 um) | 0.73, 0.04 and 0.38 % | slow_cold wake-up 17.3, 18.1 and 17.2 us |
 
-1. A follower kick, the kick pair with a PMOS mirror so that it drives PG both ways onto the replica. PG landed on the replica within 1 us, but the replica sits 22 mV above the final PG at slow_cold, where the core then stayed at low current and the sense did not trip within 20 us.
-2. Letting the kick fade over 0.3 to 3 us (an RC on the replica's enable). The op-amp stayed tied longer while the kick pulled PG further down, and VCORE overshot by 10 to 45 %.
-3. Letting the injection into node A fade over 0.5 or 1.7 us. The fast_hot PG overshoot fell from 29 to 23 and 14 mV, but at slow_cold VCORE overshot by 11 and 15 % and the sense tripped late.
-4. Sensing node B instead of node A. The release came later, the fast_hot overshoot stayed, and the sense loaded B (VREF +2.5 mV).
-5. Injecting into node B as well as node A, in proportion, so that the end of the injection is common mode to the pair. The fast_hot PG overshoot grew to 38 mV.
-6. A hold count long enough to wait for the fast_hot core (11 us from the release). It is 10 us at slow_cold too, and the slow_cold wake-up took 18.5 us.
-7. Releasing the buffer differently: its tail running through the hold, its tail on the count's ramp or on a 4 us ramp, half its tail running through the hold, its second stage let go over 3 us, a soft-start header above M6, or a 3 pF input capacitor. The pair's gates kicked the tap node by 2 to 12 % at the release, or the buffer overshot by 2 to 8 % on its own, and the 3 pF capacitor slowed the slow_cold wake-up to 23.5 us.
+The last is kept. The first would remove the ring at its cause and needs a bias that tracks the core without closing a loop through the sink, which is left open.
 
-What is left at fast_hot is the core's own recovery after the kick (loop crossover 79 kHz there, VCORE 1.4 % above its final value about 10 us after PD falls) and the buffer's kick on the tap node when its tail comes on.
+## Why the repair of commit 614e704 stopped power-up transients
+
+A review run of that commit found the cause (dc bench, slow_cold, power-up transient of benches/powerup.spice). The log named a Q2 junction, but with `set ngdebug` it showed "node vdd is nan": the whole Newton solution had turned NaN, every retry started from it, and ngspice named the last VBIC instance that limited a junction voltage. The buffer's tail footer had been moved onto REL, a logic edge, while the tail nodes floated on leakage (FOOT 0.244 V, TAIL 0.448 V, C1 0.524 V, C2 0.037 V), so one 0.25 to 0.5 us step had to cross the tail's turn-on. With the largest step at 0.05 us the same circuit ran, and showed that the hard switch-on is a fault of the circuit as well: FOOT fell from 0.26 to 0.004 V in 10 ns and VCORE dipped by 7 %. The earlier version of this note put the stop on the junctions' self-heating, which was not the cause there.
+
+The circuit above brings every held node up from a defined level. Two further causes were found while building it, with the whole-macro power-up of the tc bench (0.5 us steps):
+
+- The extracted junctions carried the kit's selft=1 and their thermal nodes turned NaN ("The temperature limiting function received NaN"). `make extraction` now gives every extracted npn13G2 the schematic's selft=0 (qbg/selft.py), and signoff/quasibandgap.toml simulates that netlist. A junction carries at most about 1 uA at 0.7 V, a few uW for the whole array, so the self-heating left out is negligible.
+- The first one-shot charged YD from a long PMOS, which barely conducts below 0.75 V of supply, so the whole macro was let go at once in the middle of a supply ramp and the kick stopped the transient. YD now charges through a resistor and follows a ramp from about 0.5 V, as the circuit did before the one-shot.
+
+With 0.5 us steps some temperatures of the tc bench still stopped at the start-up. The short transients that power up or release run with a largest step of 0.05 us, and the tc and model benches' whole-macro power-ups with 0.2 us.
