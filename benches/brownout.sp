@@ -5,7 +5,6 @@
 .include cells/qbg_startup.spice
 .include cells/qbg_trim.spice
 .include cells/qbg_buffer.spice
-.include cells/qbg_por.spice
 .include cells/quasibandgap.spice
 .include benches/load.spice
 

@@ -13,6 +13,10 @@ GUARD = 0.1e-6
 # The supply is in a dip while it is more than this below its level before the dip
 SUPPLY_TOLERANCE = 10e-3
 
+# The dip starts where the supply first leaves its level by this much, because VREF already
+# moves with the supply's slope before the supply is 10 mV down
+DEPARTURE = 1e-3
+
 
 def overshoot_pct(time, vref, start):
     """Highest VREF from start to the end of the record, in % above the final value."""
@@ -43,8 +47,10 @@ def pulse_recovery(time, vref, pd):
 
 
 def supply_dip(time, vdd):
-    """Start and end of the one supply dip in the record. The dip starts where the supply first falls more than SUPPLY_TOLERANCE below its highest
-    value so far, which is its level, and ends where it is back within SUPPLY_TOLERANCE."""
+    """Start and end of the one supply dip in the record. The supply is in a dip where it
+    falls more than SUPPLY_TOLERANCE below its highest value so far, which is its level; the
+    dip starts where it last left its level by DEPARTURE before that, and ends where it is
+    back within SUPPLY_TOLERANCE."""
     highest = np.maximum.accumulate(vdd)
     low = np.flatnonzero(vdd < highest - SUPPLY_TOLERANCE)
     if low.size == 0:
@@ -61,7 +67,10 @@ def supply_dip(time, vdd):
     if len(edges) < 2:
         raise MeasurementError(f"v(vdd) is not back within {SUPPLY_TOLERANCE * 1e3:g} mV of "
                                f"{level:.3f} V by the end of the record")
-    start, back = edges[0][0], edges[1][0]
+    back = edges[1][0]
+    leaving = [when for when, direction in
+               crossings(time[:low[0] + 1], vdd[:low[0] + 1], level - DEPARTURE) if direction < 0]
+    start = leaving[-1] if leaving else edges[0][0]
     if np.any(vdd[time > back] > level + SUPPLY_TOLERANCE):
         raise MeasurementError(f"v(vdd) returns more than {SUPPLY_TOLERANCE * 1e3:g} mV above "
                                f"its level {level:.3f} V")

@@ -81,15 +81,17 @@ def codes(spec, out):
 
 
 def wakeup(spec, out):
-    time, vref, pd = read_columns(spec / "wakeup" / "typical" / "wakeup.txt", ("time", "v(vref)", "v(pd)"))
-    edge = time[np.flatnonzero((pd[:-1] > 0.5 * pd.max()) & (pd[1:] <= 0.5 * pd.max()))[0]]
-    shown = (time > edge - 5e-6) & (time < edge + 40e-6)
     fig, axes = figure()
-    axes.plot((time[shown] - edge) * 1e6, vref[shown], label="VREF")
-    axes.plot((time[shown] - edge) * 1e6, pd[shown] / 2, label="PD / 2")
-    for limit in (0.995, 1.005):
-        axes.axhline(limit * vref[-1], color="grey", linewidth=0.6)
-    finish(fig, axes, "Time from PD falling (us)", "V", "Wake-up, typical, extracted core",
+    for corner in ("typical", "fast_hot"):
+        time, vref, pd, vcore = read_columns(spec / "wakeup" / corner / "wakeup.txt",
+                                             ("time", "v(vref)", "v(pd)", "v(xdut.vcore)"))
+        edge = time[np.flatnonzero((pd[:-1] > 0.5 * pd.max()) & (pd[1:] <= 0.5 * pd.max()))[0]]
+        shown = (time > edge - 2e-6) & (time < edge + 30e-6)
+        line, = axes.plot((time[shown] - edge) * 1e6, vref[shown], label=f"VREF, {corner}")
+        axes.plot((time[shown] - edge) * 1e6, vcore[shown], ":", color=line.get_color(),
+                  label=f"VCORE, {corner}")
+    axes.set_ylim(0.5, 0.66)
+    finish(fig, axes, "Time from PD falling (us)", "V", "Wake-up, extracted core",
            out / "wakeup.png")
 
 

@@ -187,3 +187,28 @@ def test_columns_of_unequal_length():
     time, vref, vdd = dip_record(flat)
     with pytest.raises(MeasurementError, match="differ in length"):
         dip_recovery(time, vref, vdd[:-1])
+
+
+def test_value_before_the_dip_ends_where_the_supply_leaves_its_level():
+    # the supply falls over 8 us, and VREF follows its slope at once: 1 % low by the time the
+    # supply is 10 mV down, so only the value before the supply leaves its level is settled
+    time = np.arange(0, 107e-6, 10e-9)
+    vdd = np.interp(time, [0, 20e-6, 55e-6, 63e-6, 73e-6, 81e-6], [0, 1.2, 1.2, 0.7, 0.7, 1.2])
+    vref = np.where(time < 23e-6, 0.0, 0.6)
+    falling = (time >= 55e-6) & (time < 90e-6)
+    vref[falling] = 0.594
+    settle, over, lowest = dip_recovery(time, vref, vdd)
+    back = 73e-6 + 8e-6 * (0.49 / 0.5)
+    assert settle == pytest.approx(90e-6 - back, rel=1e-3)
+    assert over == pytest.approx(0.0, abs=1e-6)
+    assert lowest == pytest.approx(0.7, abs=1e-9)
+
+
+def test_a_step_before_the_supply_leaves_its_level_is_refused():
+    # VREF steps 1 % at 54.8 us, before the supply moves: not settled before the dip
+    time = np.arange(0, 107e-6, 10e-9)
+    vdd = np.interp(time, [0, 20e-6, 55e-6, 63e-6, 73e-6, 81e-6], [0, 1.2, 1.2, 0.7, 0.7, 1.2])
+    vref = np.where(time < 23e-6, 0.0, 0.6)
+    vref[(time >= 54.8e-6) & (time < 90e-6)] = 0.594
+    with pytest.raises(MeasurementError):
+        dip_recovery(time, vref, vdd)

@@ -1,6 +1,6 @@
 # quasibandgap datasheet
 
-quasibandgap gives you a 0.6 V reference for the analog front end of a wearable biopotential chip. It is a hard macro on IHP SG13G2 that runs from a 1.08 to 1.32 V supply and draws about 17 uA, load included. Use it where a bandgap's 1.2 V does not fit under the supply: as the reference of the front end's ADC, or as the source of its bias currents. A power-down pin cuts it to under 60 nA, and a 4-bit trim lets you correct each die to within 0.3 % of 0.6 V.
+quasibandgap gives you a 0.6 V reference for the analog front end of a wearable biopotential chip. It is a hard macro on IHP SG13G2 that runs from a 1.08 to 1.32 V supply and draws about 17 uA, load included. Use it where a bandgap's 1.2 V does not fit under the supply: as the reference of the front end's ADC, or as the source of its bias currents. A power-down pin cuts it to about 50 nA, and a 4-bit trim lets you correct each die to within 0.3 % of 0.6 V.
 
 Inside, a current-mode (Banba) core sums a PTAT current and a junction-voltage current in one resistor. An injection branch feeds twice the PTAT current into the PTAT resistor, so that resistor and the effect of the op-amp's offset are cut by three. A 16-tap resistor string carries the output current, and a transmission-gate tree takes the selected tap to a unity-gain buffer that drives VREF.
 
@@ -26,7 +26,18 @@ Inside, a current-mode (Banba) core sums a PTAT current and a junction-voltage c
 
 ## Using the macro
 
-Hold PD low to run the macro. After PD falls, VREF settles within 0.5 % in under 14 us at every corner, and in every one of 30 mismatch samples at typical and at slow_cold (20 us is the limit), and it never rises above 0.63 V on the way, so you can start conversions 20 us after PD falls. On a power-up with PD low, VREF also stays below 0.63 V.
+Hold PD low to run the macro. After PD falls, VREF settles within 0.5 % in at most 17.2 us at every corner, and in at most 18.0 us in every one of 30 mismatch samples at typical and at slow_cold (20 us is the limit), so you can start conversions 20 us after PD falls. VREF rises into its band from below: it passes its final value by at most 0.4 % at any corner, after PD falls and on a power-up with PD low alike.
+
+The wake-up runs in three steps. The macro stays powered down inside for about 1 us after PD falls (0.6 us at fast_hot, 1.65 us at slow_cold), which also holds after a PD pulse of any width, however short, so a glitch on PD costs you one full wake-up and no more. The start-up then kicks the core, and a count of about 6.5 us lets it settle while VREF is held below its band. Last, the buffer's output follows a ramp up to the core's voltage, so VREF enters its band without slewing past it.
+
+Below 1.08 V the supply is outside the operating range. The core holds VREF within 0.1 % down to the supply given in the table below; lower, VREF falls with the supply. The macro has no supply detector yet, so a dip does not restart the wake-up: when the supply returns, VREF passes its final value by up to 22 % at fast_hot after a dip to 0.7 V, and by up to 7 % even after a dip to 1.035 V, and it is back within 0.5 % within 6 us of the supply's return (brownout bench, supply edges at VDD per 20 us). If your supply can dip, raise PD during the dip, or wait 6 us after the supply is back before you use VREF.
+
+| Supply below which VREF leaves its 1.08 V value by | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 0.1 % | 0.958 V | 0.973 V | 1.016 V |
+| 0.5 % | 0.920 V | 0.937 V | 0.971 V |
+
+The figures come from the headroom bench (`signoff sim signoff/quasibandgap.toml headroom --corner CORNER`, extracted core, commit 5fb9c5d's cells), in which the supply falls from the corner's value at 150 V/s. At fast_hot the buffer limits first; the core's own output VCORE holds within 0.1 % down to 0.983 V there.
 
 VREF falls as the code rises, in steps of 0.60 % or less. To trim a die, measure VREF at code 1000 and pick the code whose value is nearest 0.6 V. The codes cover a die that reads up to 4.6 % off at code 1000. The step is a ratio of resistor units, so it holds over temperature and supply, and the correction that a code makes at one temperature carries to the others.
 
