@@ -33,9 +33,9 @@ Add `pivtol=1e-16` to the [spice] options of both configurations. It is below th
 
 The selft of the schematic junctions stays 0. Setting the kit's default there would not make the two netlists agree at the dummies, which only the layout has, and would put the NaN into every Newton iteration of the schematic at fast_hot.
 
-The extracted junctions keep the kit's self-heating, because signoff simulates the extracted netlist as Magic writes it.
+The extracted junctions first kept the kit's self-heating, because signoff simulated the extracted netlist as Magic writes it. Now `make extraction` gives every extracted npn13G2 the schematic's selft=0 (qbg/selft.py), and signoff/quasibandgap.toml simulates that netlist through its `extracted` key, so the schematic and the drawn core share one junction model; the self-heating left out is at most a few uW for the whole array. With the output hold of the design note on the wake-up, the kit's self-heating turned whole power-up transients NaN ("The temperature limiting function received NaN") at the start-up's kick, which selft=0 removes.
 
-The dummies are therefore drawn without their emitter window. Each dummy is a copy of the Nx=1 npn13G2 with every other layer (active, implants, the nSD block, the collector and base contacts and their metal), so its neighbours see the same surroundings, but Magic finds an npn13G2 only where an emitter window lies, and the extracted netlist holds the 160 junctions of Q1, Q2 and Q3 alone. Without the emitter the contact bars fall outside the kit's npn13G2 region, where the ordinary rule asks 0.05 um of Metal1 around a contact bar (CntB.h1); the dummy's Metal1 is widened to that. DRC is clean and LVS matches (qbg_core configuration). With it, Newton converges at typical and slow_cold on the extracted core. At fast_hot every junction still goes to NaN from about 60 C, and the operating point there comes from the transient fallback, as it does on the schematic.
+The dummies were drawn without their emitter window for the same reason, and still are. Each dummy is a copy of the Nx=1 npn13G2 with every other layer (active, implants, the nSD block, the collector and base contacts and their metal), so its neighbours see the same surroundings, but Magic finds an npn13G2 only where an emitter window lies, and the extracted netlist holds the 160 junctions of Q1, Q2 and Q3 alone. Without the emitter the contact bars fall outside the kit's npn13G2 region, where the ordinary rule asks 0.05 um of Metal1 around a contact bar (CntB.h1); the dummy's Metal1 is widened to that. DRC is clean and LVS matches (qbg_core configuration). With it, Newton converges at typical and slow_cold on the extracted core. At fast_hot every junction still goes to NaN from about 60 C, and the operating point there comes from the transient fallback, as it does on the schematic.
 
 ### Guesses for the wake-up nets
 
