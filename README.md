@@ -35,6 +35,7 @@ The core is a Banba current-mode reference with the resistance-reduction techniq
 | qbg_trim | cells/qbg_trim.spice | 16:1 transmission-gate tree on the R3 taps |
 | qbg_buffer | cells/qbg_buffer.spice | two-stage unity-gain buffer with output pull-down, whose input side follows the release ramp RB up to VCORE |
 | qbg_pdctl | cells/qbg_pdctl.spice | one-shot internal power-down of about 1 us, PD_B and PD_BUF, the hold count and the release ramp |
+| qbg_por | cells/qbg_por.spice | supply detector, a bandgap comparator; measured alone on the por bench and not yet in the macro (design note on the supply detector) |
 | quasibandgap | cells/quasibandgap.spice | top level, connects the blocks |
 
 ## Wake-up and power-down
@@ -68,34 +69,37 @@ The groups are joined by Metal4 columns and Metal5 trunks on fixed tracks, and e
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` (`make test`) on commit db1a5cc (signoff/quasibandgap.toml, table.md and values.csv under build/signoff/quasibandgap/spec/). Every bench of the macro simulates the extracted core, with the other blocks as schematics; the bench is named in each row and the limits are the specification's. doc/datasheet.md gives the same figures as a user guide, with plots, the error model and the area.
+The figures below are from one clean-clone run of `.ci/run` (`make test`) on commit 5f96035 (signoff/quasibandgap.toml, table.md and values.csv under build/signoff/quasibandgap/spec/). Every bench of the macro simulates the extracted core with selft=0, with the other blocks as schematics; the bench is named in each row and the limits are the specification's. doc/datasheet.md gives the same figures as a user guide, with plots, the error model and the area.
 
 | Figure | Bench | Netlist | typical | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| VREF at code 1000 | dc | extracted core | 0.5997 V | 0.6000 V | 0.6017 V | 0.5964 to 0.6036 V typical, 0.582 to 0.618 V | met |
-| VREF spread, mean +/- 3 sigma, 30 samples | dc | extracted core | 0.5866 to 0.6134 V | | | 0.582 to 0.618 V | met |
-| Box TC, -40 to 85 C, centred code (8 at every corner) | tc | extracted core | 17.4 ppm/C | 23.0 ppm/C | 22.9 ppm/C | 50 ppm/C (stretch 30) | met, stretch met |
-| Line regulation, 1.08 to 1.32 V | line | extracted core | 1.18 mV/V | 0.95 mV/V | 1.96 mV/V | 5 mV/V | met |
-| PSRR at 1 kHz, buffer loaded | psrr | extracted core | 47.7 dB | 46.1 dB | 47.6 dB | 40 dB | met |
-| Supply current, load included | supply | extracted core | 16.9 uA | | | 24 uA | met |
-| Power-down current | powerdown | extracted core | | | 55.3 nA | 100 nA | met |
-| Wake-up to 0.5 % | wakeup | extracted core | 9.6 us | 12.9 us | 12.9 us | 20 us | met |
-| Wake-up, 30 mismatch samples, worst (project row wakeup_mismatch) | wakeup | extracted core | 9.8 us | 13.6 us | | 20 us | met |
-| Highest VREF after PD falls (project row wakeup_peak) | wakeup | extracted core | 0.601 V | 0.602 V | 0.614 V | 0.63 V | met |
-| Highest VREF after PD falls above its final value (project row wakeup_overshoot) | wakeup | extracted core | 0.19 % | 0.33 % | 2.00 % | 0.5 % | missed at fast_hot, pending |
-| Highest VREF on a 20 us supply ramp (project row powerup_peak) | powerup | extracted core | 0.601 V | 0.600 V | 0.617 V | 0.63 V | met |
-| The same above its final value (project row powerup_overshoot) | powerup | extracted core | 0.29 % | 0.00 % | 2.61 % | 0.5 % | missed at fast_hot, pending |
-| Back within 0.5 % after a PD pulse of 50 ns, 1 us or 10 us, worst (project row pdpulse_settle) | pdpulse | extracted core | 10.2 us | 17.5 us | 13.5 us | 20 us | met |
-| Highest VREF after such a pulse above its final value, worst (project row pdpulse_overshoot) | pdpulse | extracted core | 50.2 % | 23.1 % | 44.8 % | 0.5 % | missed, pending |
+| VREF at code 1000 | dc | extracted core | 0.6000 V | 0.6003 V | 0.6020 V | 0.5964 to 0.6036 V typical, 0.582 to 0.618 V | met |
+| VREF spread, mean +/- 3 sigma, 30 samples | dc | extracted core | 0.5903 to 0.6101 V | | | 0.582 to 0.618 V | met |
+| Box TC, -40 to 85 C, centred code | tc | extracted core | 19.8 ppm/C | 26.9 ppm/C | 25.6 ppm/C | 50 ppm/C (stretch 30) | met, stretch met |
+| Line regulation, 1.08 to 1.32 V | line | extracted core | 0.66 mV/V | 0.56 mV/V | 1.26 mV/V | 5 mV/V | met |
+| PSRR at 1 kHz, buffer loaded | psrr | extracted core | 46.9 dB | 45.2 dB | 47.4 dB | 40 dB | met |
+| Supply current, load included | supply | extracted core | 17.0 uA | | | 24 uA | met |
+| Power-down current | powerdown | extracted core | | | 50.5 nA | 100 nA | met |
+| Wake-up to 0.5 % | wakeup | extracted core | 13.2 us | 17.2 us | 12.2 us | 20 us | met |
+| Wake-up, 30 mismatch samples, worst (project row wakeup_mismatch) | wakeup | extracted core | 13.7 us | 18.0 us | | 20 us | met |
+| Highest VREF after PD falls (project row wakeup_peak) | wakeup | extracted core | 0.600 V | 0.601 V | 0.604 V | 0.63 V | met |
+| Highest VREF after PD falls above its final value (project row wakeup_overshoot) | wakeup | extracted core | 0.00 % | 0.16 % | 0.38 % | 0.5 % | met |
+| VCORE where the count ends, 30 mismatch samples (project row vcore_hold) | wakeup | extracted core | | | -1.68 to +1.05 % | -0.5 to 0.5 % | missed, pending |
+| Highest VREF on a 20 us supply ramp (project row powerup_peak) | powerup | extracted core | 0.600 V | 0.601 V | 0.602 V | 0.63 V | met |
+| The same above its final value (project row powerup_overshoot) | powerup | extracted core | 0.00 % | 0.14 % | 0.06 % | 0.5 % | met |
+| Back within 0.5 % after a PD pulse of 50 ns to 10 us, worst (project row pdpulse_settle) | pdpulse | extracted core | 13.1 us | 17.2 us | 12.2 us | 20 us | met |
+| Highest VREF after such a pulse above its final value, worst (project row pdpulse_overshoot) | pdpulse | extracted core | 0.01 % | 0.40 % | 0.36 % | 0.5 % | met |
+| Back within 0.5 % after a supply dip to 0.7, 0.99 or 1.035 V, worst (project row brownout_settle) | brownout | extracted core | 5.0 us | 5.9 us | 4.6 us | 20 us | met |
+| Highest VREF after such a dip above its final value, worst (project row brownout_overshoot) | brownout | extracted core | 9.9 % | 3.6 % | 21.8 % | 0.5 % | missed, pending |
 | Largest trim step | trim | extracted core | 0.596 % | 0.595 % | 0.597 % | 0.6 % | met |
 | Trim coverage | trim | extracted core | 4.66 % | 4.66 % | 4.65 % | 4.5 % | met |
-| Trim coverage of a die that reads low (project row trim_cover_low) | trim | extracted core | 4.83 % | 4.83 % | 4.82 % | 4.5 % | met |
-| VREF after a 10 ms supply ramp | startup | extracted core | 0.5997 V | 0.6000 V | 0.6017 V | 0.573 to 0.627 V | met |
+| Trim coverage of a die that reads low (project row trim_cover_low) | trim | extracted core | 4.83 % | 4.83 % | 4.83 % | 4.5 % | met |
+| VREF after a 10 ms supply ramp | startup | extracted core | 0.6000 V | 0.6003 V | 0.6020 V | 0.573 to 0.627 V | met |
 | Core loop phase margin, transient Tian injection | loop | extracted core | 59.9 deg | 57.9 deg | 57.4 deg | 45 deg | met |
-| Buffer phase margin, 10 pF and 200 kOhm, transient Tian injection | buffer | extracted core | 72.5 deg | 74.5 deg | 71.0 deg | 45 deg | met |
-| Output noise, 0.1 to 10 Hz, estimate from .noise | noise | extracted core | 37.1 uVrms | | | 20 uVrms (stretch) | stretch missed |
-| Model against transistors over temperature | model | model vs extracted core | 0.09 mV | 0.16 mV | 0.04 mV | 1 mV | met |
-| Model's line regulation against the transistors' (project row model_line) | model | model vs extracted core | 0.02 mV/V | 0.01 mV/V | 0.12 mV/V | 0.5 mV/V | met |
+| Buffer phase margin, 10 pF and 200 kOhm, transient Tian injection | buffer | extracted core | 85.5 deg | 87.0 deg | 85.2 deg | 45 deg | met |
+| Output noise, 0.1 to 10 Hz, estimate from .noise | noise | extracted core | 36.1 uVrms | | | 20 uVrms (stretch) | stretch missed |
+| Model against transistors over temperature | model | model vs extracted core | 0.10 mV | 0.16 mV | 0.07 mV | 1 mV | met |
+| Model's line regulation against the transistors' (project row model_line) | model | model vs extracted core | 0.02 mV/V | 0.00 mV/V | 0.26 mV/V | 0.5 mV/V | met |
 | Core output at code 1000 (qbg_core row core_vcore) | core | extracted core | 0.5997 V | 0.6000 V | 0.6018 V | 0.582 to 0.618 V | met |
 | Core area (signoff figure qbg_core.area_um2) | | layout | 168,565 um2 | | | | |
 
@@ -117,7 +121,7 @@ Pass the tests (unit tests, the whole sign-off over every corner, then the open 
 
     make test
 
-`make layout`, `make picture` and `make layoutcheck` draw and check the core. `make spread300` records the VREF spread over 300 mismatch samples in runs/, `make steps` records the step estimates of both loop margins at every corner, and `make tian` records both loop margins at every corner beside their AC analyses. `make area` records the area estimate of the undrawn blocks. `make modelsweeps` records the error model's VREF over temperature at all 16 codes and over temperature and supply, and `make plots` draws the datasheet's plots from the last `make test`.
+`make layout`, `make picture` and `make layoutcheck` draw and check the core, and `make extraction` writes the extracted core with the schematic's selft=0 that the macro's benches simulate. `make startupstep` checks the 10 ms start-up bench's 2 us step against 0.05 us on a 1 ms ramp at each corner (runs/startupstep.txt). `make spread300` records the VREF spread over 300 mismatch samples in runs/, `make steps` records the step estimates of both loop margins at every corner, and `make tian` records both loop margins at every corner beside their AC analyses. `make area` records the area estimate of the undrawn blocks. `make modelsweeps` records the error model's VREF over temperature at all 16 codes and over temperature and supply, and `make plots` draws the datasheet's plots from the last `make test`.
 
 ## Files
 

@@ -45,42 +45,42 @@ The output is a two-stage buffer, stable with 10 pF and 200 kOhm. Keep the load 
 
 ## Figures
 
-Every figure comes from one run of `make test` on a clean clone of commit db1a5cc (signoff/quasibandgap.toml, folder build/signoff/quasibandgap/spec/), with the drawn core extracted and the other blocks as schematics. The bench is named in each row. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case resistors, capacitors and junctions) and fast_hot (ff, 1.32 V, 85 C, best-case). Every row of the specification is met; the stretch goal for noise is missed, and so are three rows of the project's own on how VREF enters its band (below).
+Every figure comes from one run of `make test` on a clean clone of commit 5f96035 (signoff/quasibandgap.toml, folder build/signoff/quasibandgap/spec/), with the drawn core extracted and the other blocks as schematics. The bench is named in each row. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case resistors, capacitors and junctions) and fast_hot (ff, 1.32 V, 85 C, best-case). Every row of the specification is met; the stretch goal for noise is missed, and so are two rows of the project's own, on the core's state at the end of the wake-up count and on supply dips (below).
 
 | Figure | Bench | typical | slow_cold | fast_hot | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|
-| VREF at code 1000 | dc | 0.5997 V | 0.6000 V | 0.6017 V | 0.5964 to 0.6036 V at typical, 0.582 to 0.618 V | met | extracted |
-| VREF before trim, mean +/- 3 sigma of 30 mismatch samples | dc | 0.5866 to 0.6134 V | | | 0.582 to 0.618 V | met | extracted |
-| TC, box, -40 to 85 C, at the centring code (8 at every corner) | tc | 17.4 ppm/C | 23.0 ppm/C | 22.9 ppm/C | 50 ppm/C (stretch 30) | met, stretch met | extracted |
-| Line regulation, 1.08 to 1.32 V | line | 1.18 mV/V | 0.95 mV/V | 1.96 mV/V | 5 mV/V | met | extracted |
-| PSRR at 1 kHz, buffer loaded | psrr | 47.7 dB | 46.1 dB | 47.6 dB | 40 dB | met | extracted |
-| Supply current, load included | supply | 16.9 uA | 11.7 uA | 24.7 uA | 24 uA at typical | met | extracted |
-| Supply current with PD high | powerdown | | | 55.3 nA | 100 nA | met | extracted |
-| Wake-up to 0.5 % after PD falls | wakeup | 9.6 us | 12.9 us | 12.9 us | 20 us | met | extracted |
-| Wake-up, worst of 30 mismatch samples | wakeup | 9.8 us | 13.6 us | | 20 us | met | extracted |
-| Highest VREF after PD falls | wakeup | 0.601 V | 0.602 V | 0.614 V | 0.63 V | met | extracted |
-| The same, above the final value | wakeup | 0.19 % | 0.33 % | 2.00 % | 0.5 % | missed at fast_hot | extracted |
-| Highest VREF on a 20 us supply ramp, PD low | powerup | 0.601 V | 0.600 V | 0.617 V | 0.63 V | met | extracted |
-| The same, above the final value | powerup | 0.29 % | 0.00 % | 2.61 % | 0.5 % | missed at fast_hot | extracted |
-| Back within 0.5 % after a PD pulse of 50 ns, 1 us or 10 us | pdpulse | 10.2 us | 17.5 us | 13.5 us | 20 us | met | extracted |
-| Highest VREF after a PD pulse of 50 ns, above the final value | pdpulse | 50.2 % | 23.1 % | 44.8 % | 0.5 % | missed | extracted |
-| Highest VREF after a PD pulse of 1 us or 10 us, above the final value | pdpulse | 1.80 % | 4.34 % | 1.90 % | 0.5 % | missed | extracted |
-| VREF after a 10 ms supply ramp, PD low | startup | 0.5997 V | 0.6000 V | 0.6017 V | 0.573 to 0.627 V | met | extracted |
+| VREF at code 1000 | dc | 0.6000 V | 0.6003 V | 0.6020 V | 0.5964 to 0.6036 V at typical, 0.582 to 0.618 V | met | extracted |
+| VREF before trim, mean +/- 3 sigma of 30 mismatch samples | dc | 0.5903 to 0.6101 V | | | 0.582 to 0.618 V | met | extracted |
+| TC, box, -40 to 85 C, at the centring code | tc | 19.8 ppm/C | 26.9 ppm/C | 25.6 ppm/C | 50 ppm/C (stretch 30) | met, stretch met | extracted |
+| Line regulation, 1.08 to 1.32 V | line | 0.66 mV/V | 0.56 mV/V | 1.26 mV/V | 5 mV/V | met | extracted |
+| PSRR at 1 kHz, buffer loaded | psrr | 46.9 dB | 45.2 dB | 47.4 dB | 40 dB | met | extracted |
+| Supply current, load included | supply | 17.0 uA | | | 24 uA at typical | met | extracted |
+| Supply current with PD high | powerdown | | | 50.5 nA | 100 nA | met | extracted |
+| Wake-up to 0.5 % after PD falls | wakeup | 13.2 us | 17.2 us | 12.2 us | 20 us | met | extracted |
+| Wake-up, worst of 30 mismatch samples | wakeup | 13.7 us | 18.0 us | | 20 us | met | extracted |
+| Highest VREF after PD falls | wakeup | 0.600 V | 0.601 V | 0.604 V | 0.63 V | met | extracted |
+| The same, above the final value | wakeup | 0.00 % | 0.16 % | 0.38 % | 0.5 % | met | extracted |
+| VCORE where the count ends, 30 mismatch samples | wakeup | | | -1.68 to +1.05 % | -0.5 to 0.5 % | missed | extracted |
+| Highest VREF on a 20 us supply ramp, PD low | powerup | 0.600 V | 0.601 V | 0.602 V | 0.63 V | met | extracted |
+| The same, above the final value | powerup | 0.00 % | 0.14 % | 0.06 % | 0.5 % | met | extracted |
+| Back within 0.5 % after a PD pulse of 50 ns to 10 us | pdpulse | 13.1 us | 17.2 us | 12.2 us | 20 us | met | extracted |
+| Highest VREF after such a pulse, above the final value | pdpulse | 0.01 % | 0.40 % | 0.36 % | 0.5 % | met | extracted |
+| Back within 0.5 % after a supply dip to 0.7, 0.99 or 1.035 V | brownout | 5.0 us | 5.9 us | 4.6 us | 20 us | met | extracted |
+| Highest VREF after such a dip, above the final value | brownout | 9.9 % | 3.6 % | 21.8 % | 0.5 % | missed | extracted |
+| VREF after a 10 ms supply ramp, PD low | startup | 0.6000 V | 0.6003 V | 0.6020 V | 0.573 to 0.627 V | met | extracted |
 | Largest trim step | trim | 0.596 % | 0.595 % | 0.597 % | 0.6 % | met | extracted |
 | Trim coverage | trim | 4.66 % | 4.66 % | 4.65 % | 4.5 % | met | extracted |
-| Trim coverage of a die that reads low | trim | 4.83 % | 4.83 % | 4.82 % | 4.5 % | met | extracted |
+| Trim coverage of a die that reads low | trim | 4.83 % | 4.83 % | 4.83 % | 4.5 % | met | extracted |
 | Core loop phase margin (crossover) | loop | 59.9 deg (95 kHz) | 57.9 deg (141 kHz) | 57.4 deg (79 kHz) | 45 deg | met | extracted |
-| Buffer phase margin, 10 pF and 200 kOhm (crossover) | buffer | 72.5 deg (909 kHz) | 74.5 deg (796 kHz) | 71.0 deg (1.11 MHz) | 45 deg | met | extracted |
-| Output noise, 0.1 to 10 Hz | noise | 37.1 uVrms | | | 20 uVrms (stretch) | stretch missed | extracted, estimate from .noise |
-| Largest difference of model and transistor VREF, -40 to 85 C | model | 0.09 mV | 0.16 mV | 0.04 mV | 1 mV | met | model against extracted |
+| Buffer phase margin, 10 pF and 200 kOhm (crossover) | buffer | 85.5 deg (585 kHz) | 87.0 deg (482 kHz) | 85.2 deg (744 kHz) | 45 deg | met | extracted |
+| Output noise, 0.1 to 10 Hz | noise | 36.1 uVrms | | | 20 uVrms (stretch) | stretch missed | extracted, estimate from .noise |
+| Largest difference of model and transistor VREF, -40 to 85 C | model | 0.10 mV | 0.16 mV | 0.07 mV | 1 mV | met | model against extracted |
 
-The active current at slow_cold and fast_hot comes from the supply bench run at those corners on the same commit (`signoff sim signoff/quasibandgap.toml supply --corner CORNER`); the specification bounds it at typical alone.
+VREF rises into its band from below after PD falls, after a PD pulse of any width and on a supply ramp. Where the wake-up's count ends, the core itself has not settled at fast_hot in every die: over 30 mismatch samples VCORE sits 1.7 % below to 1.1 % above its final value there. The buffer then follows a ramp that reaches VCORE about 2 us later, and without mismatch VREF passes its final value by 0.38 % at fast_hot; the overshoot over the mismatch samples at fast_hot is not run. A supply dip does not restart the wake-up yet, so VREF passes its final value by up to 22 % when the supply returns (Using the macro). Both rows are open in signoff/pending, with the attempts in the design note on the wake-up and the output hold.
 
-VREF does not yet rise into its band without passing it. At fast_hot it passes its final value by 2.0 % after PD falls and by 2.6 % on a 20 us supply ramp. After a PD pulse the start-up kicks a core that still runs and the buffer follows it: VREF rises 50 % above its final value after a 50 ns pulse at typical, and up to 4.3 % after pulses of 1 and 10 us. In every case it is back within 0.5 % in 18 us. If your front end samples VREF, wait that long after any PD edge. The repair that was built and measured is in the design note on the wake-up and the output hold, and the rows are open in signoff/pending.
+Beyond the three corners, the shortest benches ran where the specification's ranges cross (`make crossings`, runs/crossings.txt, commit 7a6567c), on the circuit before the output hold and the one-shot; that record was not run again. Every row held there except the TC with slow transistors and fast resistors, 66.5 ppm/C, where the low resistance runs the junctions at a higher current density.
 
-Beyond the three corners, the shortest benches also ran where the specification's ranges cross: slow transistors at 1.32 V, fast ones at 1.08 V, and slow transistors with fast passives and the reverse, each at -40, 27 and 85 C (`make crossings`, runs/crossings.txt, same commit). Every row holds there except the TC with slow transistors and fast resistors, 66.5 ppm/C, where the low resistance runs the junctions at a higher current density; the loop margin there is 46.8 deg at -40 C, and line regulation reaches 4.39 mV/V with fast transistors and slow passives at 85 C.
-
-Noise is an estimate from a .noise analysis at typical (17.3 uV/rtHz at 1 Hz), because ngspice's devices are silent in a transient. The specification asks for noise at typical alone, and at fast_hot the extracted core's operating point comes from ngspice's transient fallback, so no noise figure is given there. The loop margins are measured in a transient by Tian's double injection at sine tones around the crossover, for the same reason; on the extracted core this agrees with an AC analysis within 0.12 deg at typical and slow_cold (runs/tian.txt).
+Noise is an estimate from a .noise analysis at typical, because ngspice's devices are silent in a transient. The specification asks for noise at typical alone, and at fast_hot the extracted core's operating point comes from ngspice's transient fallback, so no noise figure is given there. The loop margins are measured in a transient by Tian's double injection at sine tones around the crossover, for the same reason; on the extracted core this agreed with an AC analysis within 0.12 deg at typical and slow_cold (runs/tian.txt, commit 19781c6, before the buffer's release devices).
 
 ![VREF against temperature](vref_temperature.png)
 
@@ -112,7 +112,7 @@ A planted fault that widens one device of the op-amp's load mirror by 10 % moves
 | Part | Area | Source |
 |---|---|---|
 | qbg_core, drawn | 674.8 x 249.8 um, 168,565 um2 | signoff figure qbg_core.area_um2, signoff/qbg_core.toml |
-| qbg_opamp, qbg_startup, qbg_trim, qbg_buffer, qbg_pdctl | about 38,200 um2 | estimate, three times their summed device area (runs/area.txt) |
+| qbg_opamp, qbg_startup, qbg_trim, qbg_buffer, qbg_pdctl | about 46,000 um2 | estimate, three times their summed device area (runs/area.txt, commit 5fb9c5d) |
 | Macro | about 0.21 mm2 | sum |
 
 The other blocks are not drawn yet, so their area is an estimate from their devices, dominated by the op-amp's 12 pF Miller capacitor.
