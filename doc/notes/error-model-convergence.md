@@ -17,6 +17,7 @@ The mirror block fell back in the same way more often, in its dc sweeps of PG: 9
 - The mirror, start-up and buffer decks use a pivot ratio of 1e-2 and a 10 TOhm shunt on every node (0.1 pA at 1 V). With these options the failing buffer point converges by gmin stepping, and its offset is +53.7 uV.
 - The mirror deck also uses a relative tolerance of 1e-3. At the project's 1e-4, Newton iteration could not settle the gate current of the cascodes (tens of pA) at about one gate voltage in 25,000 (65 C, 1.32 V, VDD - PG of 0.465 V in the typical grid), and gmin and source stepping failed there too. Against 1e-4, the ratio errors near the operating points move by 5e-6 at most over the three grids, which is under 1 uV of VREF.
 - Every term of the model has a bound and a limit on its bend, the distance of one value from the straight line through its neighbours in temperature (TERM_BOUNDS in model/build.py). A term beyond either is refused with its name, temperature and supply. The -2.64 mV offset fails both.
+- The buffer offset's bound was 0.5 mV. With the buffer's input pair shortened to L 12.5 um for its release (design note on the wake-up and the output hold), the converged offset reaches 0.514 mV at slow_cold (35 C, 1.08 V) and about 0.2 mV at typical, so the model bench stopped at slow_cold. The bound is now 1 mV, which still refuses the -2.64 mV run.
 
 ## Runs
 

@@ -55,3 +55,5 @@ The circuit above brings every held node up from a defined level. Two further ca
 - The first one-shot charged YD from a long PMOS, which barely conducts below 0.75 V of supply, so the whole macro was let go at once in the middle of a supply ramp and the kick stopped the transient. YD now charges through a resistor and follows a ramp from about 0.5 V, as the circuit did before the one-shot.
 
 With 0.5 us steps some temperatures of the tc bench still stopped at the start-up. The short transients that power up or release run with a largest step of 0.05 us, and the tc and model benches' whole-macro power-ups with 0.2 us.
+
+One more edge was found with the tc bench's power-up at slow_cold and -10 C, with 0.05 us steps: REL, the count's end inverted, came from an unloaded inverter and switched within one step, and the transient stopped with a time step too small. REL now rises over about 0.3 us (a weak pull-up and 0.1 pF), and the tc bench runs at every temperature of the three corners.
