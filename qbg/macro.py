@@ -34,7 +34,7 @@ XDUT vdd 0 pd t3 t2 t1 t0 vref quasibandgap
 XLOAD vref 0 vref_load
 """
 
-# Code k from 100 us + k windows, each bit a pulse train with 10 ns edges
+# Code k from STEPS_FROM_US + k windows, each bit a pulse train with 10 ns edges
 STEPPED_BITS = "\n".join(
     f"Vb{bit} b{bit} 0 pulse(0 {{vdd}} {STEPS_FROM_US + WINDOW_US * 2**bit}u 10n 10n "
     f"{WINDOW_US * 2**bit - 0.01}u {2 * WINDOW_US * 2**bit}u)" for bit in range(4))
