@@ -26,11 +26,11 @@ Inside, a current-mode (Banba) core sums a PTAT current and a junction-voltage c
 
 ## Using the macro
 
-Hold PD low to run the macro. After PD falls, VREF settles within 0.5 % in at most 17.2 us at every corner, and in at most 18.0 us in every one of 30 mismatch samples at typical and at slow_cold (20 us is the limit), so you can start conversions 20 us after PD falls. VREF rises into its band from below: it passes its final value by at most 0.4 % at any corner, after PD falls and on a power-up with PD low alike.
+Hold PD low to run the macro. After PD falls, VREF settles within 0.5 % in at most 17.2 us at every corner, and in at most 18.0 us in every one of 30 mismatch samples at typical and at slow_cold (20 us is the limit), so you can start conversions 20 us after PD falls. After PD falls, and on a 20 us power-up ramp with PD low, VREF rises into its band from below and passes its final value by at most 0.4 % at typical, slow_cold and fast_hot. A slow power-up fails this: on a 10 ms ramp VREF rises well above its final value while the supply is still below 1.08 V, because the hold count ends on time and not on the supply. Use VREF only once the supply has reached its range.
 
 The wake-up runs in three steps. The macro stays powered down inside for about 1 us after PD falls (0.6 us at fast_hot, 1.65 us at slow_cold), which also holds after a PD pulse of any width, however short, so a glitch on PD costs you one full wake-up and no more. The start-up then kicks the core, and a count of about 6.5 us lets it settle while VREF is held below its band. Last, the buffer's output follows a ramp up to the core's voltage, so VREF enters its band without slewing past it.
 
-Below 1.08 V the supply is outside the operating range. The core holds VREF within 0.1 % down to the supply given in the table below; lower, VREF falls with the supply. The macro has no supply detector yet, so a dip does not restart the wake-up: when the supply returns, VREF passes its final value by up to 22 % at fast_hot after a dip to 0.7 V, and by up to 7 % even after a dip to 1.035 V, and it is back within 0.5 % within 6 us of the supply's return (brownout bench, supply edges at VDD per 20 us). If your supply can dip, raise PD during the dip, or wait 6 us after the supply is back before you use VREF.
+Below 1.08 V the supply is outside the operating range. As the supply falls, the core holds VREF within 0.1 % down to the supply given in the table below; lower, VREF falls with the supply. The macro has no supply detector yet, so a dip does not restart the wake-up: when the supply returns, VREF passes its final value by up to 22 % at fast_hot after a dip to 0.7 V, and by up to 7 % even after a dip to 1.035 V, and it is back within 0.5 % within 6 us of the supply's return (brownout bench, supply edges at VDD per 20 us). If your supply can dip, raise PD during the dip, or wait 6 us after the supply is back before you use VREF.
 
 | Supply below which VREF leaves its 1.08 V value by | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -76,7 +76,7 @@ Every figure comes from one run of `make test` on a clean clone of commit 5f9603
 | Output noise, 0.1 to 10 Hz | noise | 36.1 uVrms | | | 20 uVrms (stretch) | stretch missed | extracted, estimate from .noise |
 | Largest difference of model and transistor VREF, -40 to 85 C | model | 0.10 mV | 0.16 mV | 0.07 mV | 1 mV | met | model against extracted |
 
-VREF rises into its band from below after PD falls, after a PD pulse of any width and on a supply ramp. Where the wake-up's count ends, the core itself has not settled at fast_hot in every die: over 30 mismatch samples VCORE sits 1.7 % below to 1.1 % above its final value there. The buffer then follows a ramp that reaches VCORE about 2 us later, and without mismatch VREF passes its final value by 0.38 % at fast_hot; the overshoot over the mismatch samples at fast_hot is not run. A supply dip does not restart the wake-up yet, so VREF passes its final value by up to 22 % when the supply returns (Using the macro). Both rows are open in signoff/pending, with the attempts in the design note on the wake-up and the output hold.
+VREF rises into its band from below after PD falls, after a PD pulse of any width and on a 20 us supply ramp, but not on a 10 ms ramp (Using the macro). Where the wake-up's count ends, the core itself has not settled at fast_hot in every die: over 30 mismatch samples VCORE sits 1.7 % below to 1.1 % above its final value there. The buffer then follows a ramp that reaches VCORE about 2 us later, and without mismatch VREF passes its final value by 0.38 % at fast_hot; the overshoot over the mismatch samples at fast_hot is not run. A supply dip does not restart the wake-up yet, so VREF passes its final value by up to 22 % when the supply returns (Using the macro). Both rows are open in signoff/pending, with the attempts in the design note on the wake-up and the output hold.
 
 Beyond the three corners, the shortest benches ran where the specification's ranges cross (`make crossings`, runs/crossings.txt, commit 7a6567c), on the circuit before the output hold and the one-shot; that record was not run again. Every row held there except the TC with slow transistors and fast resistors, 66.5 ppm/C, where the low resistance runs the junctions at a higher current density.
 
