@@ -103,7 +103,7 @@ The figures below are from one clean-clone run of `.ci/run` (`make test`) on com
 | Core output at code 1000 (qbg_core row core_vcore) | core | extracted core | 0.5997 V | 0.6000 V | 0.6018 V | 0.582 to 0.618 V | met |
 | Core area (signoff figure qbg_core.area_um2) | | layout | 168,565 um2 | | | | |
 
-That run ended SIGNOFF PASS for qbg_core. Its quasibandgap run was stopped in the planted faults, where the op-amp fault kept the dc bench's operating point running for minutes. A second clean-clone run on commit fe6f73b, with the same circuit and the same figures, ended SIGNOFF FAIL in its planted faults alone (23 min 52 s on 8 cores): the op-amp fault, now read on the wakeup bench, leaves that row without a value, which signoff does not count as caught, and the weak kick is no longer caught. Both are listed misses in signoff/pending since; the other three planted faults were caught. The failing rows of the spec check are all in signoff/pending: the rows of the second output and the fuse trim, which are not built yet, vcore_hold and brownout_overshoot.
+That run ended SIGNOFF PASS for qbg_core. Its quasibandgap run was stopped in the planted faults, where the op-amp fault kept the dc bench's operating point running for minutes. A second clean-clone run on commit fe6f73b, with the same circuit and the same figures, ended SIGNOFF FAIL in its planted faults alone (23 min 52 s on 8 cores): the op-amp fault, now read on the wakeup bench, leaves that row without a value, which signoff does not count as caught, and the weak kick is no longer caught. Both are listed misses in signoff/pending since; the other three planted faults were caught. The failing rows of the spec check are all in signoff/pending: the rows of the second output and the fuse trim, which are not built yet, vcore_hold and brownout_overshoot. The latest clean-clone run, on commit f4ca17e, which changed only the datasheet's text, ended SIGNOFF PASS for qbg_core and SIGNOFF OPEN for quasibandgap, with every failing item listed in signoff/pending (44 min 57 s on 8 cores, above the 30 minutes that CI aims at).
 
 Both loop margins are measured in a transient: after power-up a small sine is injected at the loop cut, by voltage and by current (Tian's method), at a few frequencies around the crossover, because at fast_hot no operating point converges by Newton iteration. On the extracted core the method agreed with the AC analysis within 0.12 deg at typical and slow_cold (`make tian`, runs/tian.txt, commit 19781c6, before the buffer's release devices; not run again). At fast_hot the AC analysis is refused, because its operating point comes from ngspice's transient fallback (row transient-fallback in signoff/pending). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (runs/crossings.txt, extracted core, commit 7a6567c, before the output hold and the one-shot; not run again); every row was met there except the TC with slow transistors and fast passives, 66.5 ppm/C. Every open item and its reason is in signoff/pending.
 
